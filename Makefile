@@ -1,0 +1,45 @@
+# gossamer-tiles: layouts from Tcl, sign-off and tests
+
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+TCLSH ?= tclsh
+
+CASES := $(basename $(notdir $(wildcard tests/cases/*.dict)))
+CONFIGS := prims
+SOURCES := $(wildcard tcl/gossamer/*.tcl) tcl/build.tcl
+
+export PDK_ROOT
+
+.PHONY: all layouts signoff test lef clean
+.DELETE_ON_ERROR:
+
+all: signoff
+
+layouts: $(CASES:%=build/mag/%.mag)
+
+build/mag/%.mag: tests/cases/%.dict $(SOURCES)
+	@mkdir -p build/log
+	GOSSAMER_CASE=$< GOSSAMER_BUILD=build $(MAGIC) tcl/build.tcl > build/log/$*.log 2>&1 \
+		|| { cat build/log/$*.log; exit 1; }
+
+# each configuration's run is judged by its exit status and its last line
+signoff: layouts
+	@mkdir -p build/verdict
+	@for config in $(CONFIGS); do \
+		echo "signoff run signoff/$$config.toml"; \
+		signoff run signoff/$$config.toml > build/verdict/$$config.txt 2>&1; \
+		status=$$?; \
+		cat build/verdict/$$config.txt; \
+		$(TCLSH) .ci/verdict.tcl build/verdict/$$config.txt $$status || exit 1; \
+	done
+
+# copies the rebuilt LEF views over the committed ones after a deliberate layout change
+lef: layouts
+	cp $(CASES:%=build/lef/%.lef) tests/cases/lef/
+
+test:
+	$(TCLSH) tests/all.tcl
+
+clean:
+	rm -rf build

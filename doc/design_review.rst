@@ -1,0 +1,314 @@
+Design review findings
+======================
+
+This table holds the findings of the review of the plan in gossamer-tiles
+architecture (O, L and B, with S from its round on the revised plan) and the
+four start-up and matching cases of a second review of the plan (8.1 to 8.4).
+Each row gives the failing case with its key numbers, its severity, the fix or
+the reason there is none, and the test or run that covers it. The second
+review gave no severities, so the ratings of 8.1 to 8.4 are our own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 9 27 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - O1
+     - In the first clamp the two halves saw different drain voltages. MN8's
+       drain sat at PG and MP5's at VDD minus NG, and both followed the supply
+       while their diode partners did not, so line sensitivity at tt, 27 C was
+       21 %/V against a limit of 0.5 %/V.
+     - serious
+     - The clamp senses NA and NB at the gates of its input pair, and the loop
+       through PG sets the branch currents. The clamp's systematic offset and
+       its drift are budget lines under 0.2 mV, and the SCM sources give the
+       output resistance that line sensitivity needs.
+     - Not built yet: the ``line`` row at every corner from the nanoref DC
+       benches (op, temp, line), and the line term of the hand-analysis script
+       ``analysis/nanoref_sizing.tcl``.
+   * - O2
+     - The first clamp's VFCM drew its current through the taps, so NA minus
+       NB was the difference of I8 and I9 times the upper tap resistor. A 1 %
+       mirror error moved VREF by about 6 %, and the VFCM devices made up 94 %
+       of a noise total of 200 uVrms.
+     - serious
+     - There are no taps and no current is drawn from NA or NB. The analysis
+       prints every mismatch and noise term with its gain to VR.
+     - Not built yet: the 40-sample ``mismatch`` row on the ``op`` bench of
+       the nanoref DC benches, ``make mc``, and the ``noise`` row from the
+       nanoref psrr, noise and startup benches.
+   * - O3
+     - The layout check could not fail on dummies or on common centroid.
+       Accepting a dummy or a ring made the dummy test pass whenever a ring is
+       drawn, letters read from instance names miss a strap that wires ABBA as
+       AABB, and instance origins put a mirrored kit PNP one cell width away
+       from where it really is.
+     - serious
+     - Devices are taken from extracted connectivity, dummies are tested on
+       each side with no exception for a ring, and positions are the
+       transformed centres of the device boxes.
+     - Not built yet: the layout check (``gossamer::check``) and its tcltest
+       cases, one case for each of the three faults.
+   * - O4
+     - CI could pass a sign-off that had crashed. ``.ci/run`` built nothing
+       before ``signoff run`` and took a run with no verdict line as a pass.
+       Every ``signoff sim`` also overwrote ``spec/values.csv``, so schematic
+       figures were lost and the schematic rows were held to no limit.
+     - serious
+     - CI runs ``make`` and passes only on exit 0 with a last line of
+       ``SIGNOFF PASS`` or ``SIGNOFF OPEN``. ``make schematic`` keeps the
+       figures of every run and holds them to the locked limits.
+     - The build and verdict half is covered now by ``.ci/run`` and the
+       tcltest cases of its verdict handling, in which a FAIL or ERROR
+       verdict, a log with no verdict line and a non-zero exit each fail. The
+       schematic half is not built yet and comes with ``make schematic`` and
+       its tests.
+   * - O5
+     - Start-up figures were measured against the end value of the same run,
+       so a core that never started ended at 0 V with 0 % error. An ``.op``
+       without guidance also settled in the false state (NA 0.325 V, VR
+       66 mV).
+     - serious
+     - The reference value is a running-state ``.op`` with nodesets from the
+       sizing dict. Every DC deck checks the drop across R1 and the Q1 current
+       and stops with an error when either is wrong, and times are clamped at
+       zero.
+     - Not built yet: the ``settled_fast`` and ``settled_slow`` rows and a
+       test deck without the start-up branch, which must fail, from the
+       nanoref psrr, noise and startup benches, and the state check of the
+       nanoref DC benches (op, temp, line).
+   * - L1
+     - Headroom and line failed at the slow PMOS corner. In these models the
+       lvt PMOS is slowest at sf, not ss (VSG of MP4 0.82 V against 0.77 V),
+       and the clamp current lifted the taps to 0.52 V. The stack budgeted at
+       1.22 V then needed more than 1.4 V, MN8 was left with 90 mV of VDS, and
+       sf, -40 C gave 29 %/V.
+     - serious
+     - Gate sensing removes the stack. Headroom is recomputed at the slowest
+       PMOS corner as read from the models, so that PG at 1.4 V, -40 C stays
+       above TAIL plus the VDSsat of the input device, and the clamp's tail
+       node at 125 C stays above the VDSsat of its tail device.
+     - Not built yet: the ``line`` rows at sf_cold and ss_cold from the
+       nanoref DC benches (op, temp, line), and the headroom table of
+       ``analysis/nanoref_sizing.tcl``.
+   * - L2
+     - A start-up branch that senses NA can stop in the false state, because
+       a threshold device releases at 0.40 V at fs, 125 C but at 0.50 to
+       0.56 V at -40 C. The core has a second solution at sf, -40 C, 1.7 V
+       (NA 0.618 V, VR 0.229 V), and a line sweep that moves upward follows
+       it.
+     - serious
+     - The start-up branch senses the drop across R1 or the current of a PNP
+       branch, the line bench sweeps downward from 1.95 V, and every DC deck
+       checks the state.
+     - Not built yet: the ``startup`` bench at all nine corners from the
+       nanoref psrr, noise and startup benches, and the state checks of the
+       nanoref DC benches (op, temp, line).
+   * - L3
+     - The start-up rows could not catch a core that never starts, for the
+       reason given under O5. On the 10 ms ramp VREF has already settled when
+       the supply crosses 1.62 V, so ``t_slow_ms`` came out near -1.2 ms,
+       which signoff refuses.
+     - serious
+     - As for O5, with the time clamped at zero.
+     - Not built yet: the same start-up rows and test deck as for O5, from the
+       nanoref psrr, noise and startup benches.
+   * - L4
+     - The fault ``pnp_unit_open`` may not fail ``spec:tc``. One open Q2 unit
+       shifts the slope by about 11.5 uV/K, roughly 100 ppm/C, and a centred
+       design measured 34.6 ppm/C healthy and 97.9 ppm/C with the fault, just
+       inside the 100 ppm/C limit.
+     - serious
+     - The lvs leg carries the catch, the analysis predicts the faulted TC,
+       and a tc leg that passes is listed as a miss. R2/R1 stays at its best
+       value and is never moved to make the fault fail.
+     - Not built yet: the nanoref layout and its faults in
+       ``signoff/nanoref.toml``, with the faulted TC predicted by
+       ``analysis/nanoref_sizing.tcl``.
+   * - L5
+     - Deleting CF (``filter_cap_deleted``) cannot fail PSRR and fails noise
+       only when the pole is high. A core that meets 0.5 %/V has a supply
+       gain of about -46 dB or less up to 1 kHz, so PSRR passes without CF.
+       The noise without CF is the 64 uVrms of kT/C on the 1 pF load plus the
+       unfiltered core.
+     - serious
+     - Both legs are kept. The PSRR leg is listed as an expected miss with
+       this reasoning, and the noise leg is listed as well if the measured
+       core noise leaves it under 100 uVrms. The pole is chosen for the noise
+       row, not for the fault.
+     - Not built yet: the nanoref layout and its faults in
+       ``signoff/nanoref.toml``, and the ``noise`` and ``psrr`` rows from the
+       nanoref psrr, noise and startup benches.
+   * - B1
+     - The drain voltages that followed the supply in the first clamp also
+       broke PSRR and TC. Core PSRR at 1 kHz was about -18 dB, and the
+       systematic NA minus NB drifted from -5.5 to -27.7 mV over temperature
+       at fs, which gave 150 ppm/C at ff and 524 ppm/C at fs with R1 tuned at
+       tt.
+     - serious
+     - As for O1. The offset drift at each corner is now a budget line.
+     - Not built yet: the ``psrr`` row at every corner from the nanoref psrr,
+       noise and startup benches, and the ``tc`` row at every corner from the
+       nanoref DC benches (op, temp, line).
+   * - B2
+     - The mismatch budget left out the tap divider and the VFCM mirror. A
+       40-sample Monte Carlo of a core sized to the plan gave 14.6 %
+       sigma/mean, the taps alone gave 2.2 to 2.8 %, and lvt PMOS has an Avt
+       near 11 mV um.
+     - serious
+     - The taps are gone. Every term is budgeted with the kit's coefficients,
+       the clamp input devices are near 400 um2, and the sources run in strong
+       inversion. The area row may then be missed, in which case it is printed
+       as unmet.
+     - Not built yet: the ``mismatch`` row on the ``op`` bench of the nanoref
+       DC benches (op, temp, line), and ``make mc``.
+   * - B3
+     - Noise was above 100 uVrms for every filter pole from 100 to 800 Hz.
+       The white floor at VR was 8 uV/sqrt(Hz), and flicker noise of the small
+       VFCM devices added 188 uVrms.
+     - serious
+     - The pole is at 50 Hz or below (RF CF of at least 3.2 ms), the clamp
+       input devices are large, and the current is raised within the 1 uA
+       budget where that helps. Settling to 1 % then takes about 20 ms at the
+       high RC corner, so the start-up runs last at least five time constants
+       past the ramp, and the 1 ms stretch row needs the optional RF bypass or
+       stays unmet.
+     - Not built yet: the ``noise`` row and the start-up rows from the
+       nanoref psrr, noise and startup benches.
+   * - B4
+     - The PSRR leg of ``filter_cap_deleted`` seen from the budget side. It is
+       the same case as L5.
+     - moderate
+     - Nothing beyond L5. The leg is listed as an expected miss.
+     - Not built yet: the nanoref layout and its faults in
+       ``signoff/nanoref.toml``.
+   * - B5
+     - No failing case. Supply current came out at 0.34 to 0.44 uA at every
+       corner in a core sized to the plan, and no case was found in which the
+       CI time budget is exceeded.
+     - none
+     - No change, since both budgets closed.
+     - Not built yet: the ``idd`` row on the ``op`` bench of the nanoref DC
+       benches (op, temp, line). The plan names no test for the 60-minute CI
+       limit.
+   * - S1
+     - The clamp's inputs were connected the wrong way round. NB moves about
+       1.3 R1 per unit of branch current and NA only about 0.46 R1, so PG has
+       to rise with NB. With NB on the output side of the mirror, ``.op``
+       still found an equilibrium that passed the state check (VR 0.650 V, R1
+       drop 57.6 mV), but a pull of 0.2 nA for 20 us on PG latched the core at
+       4.35 uA with VR at 1.76 V. The earlier probe quoted in the plan had the
+       same fault.
+     - serious
+     - NB goes to the diode side (MN1) and NA to the output side. The ``op``
+       deck kicks PG in a short transient and fails when VR does not return.
+     - Not built yet: the kick in every ``op`` run and a planted copy with
+       the inputs swapped, which must fail, both from the nanoref DC benches
+       (op, temp, line).
+   * - S2
+     - The clamp's systematic offset grew to 8.4 mV at fs, 125 C. MP1 and MP2
+       sat at different drain voltages, and a 2/8 um lvt load at 10 nA had
+       only 91 mV of VSG at fs, 125 C (the fastest lvt PMOS corner), which is
+       less than 4 phi_t. TC there was 413 ppm/C.
+     - serious
+     - The load uses the unit of the core sources at equal current density
+       and keeps VSG at 0.3 V or more at fs, 125 C. A stack of four 0.42/8 lvt
+       units brought the offset down to 0.04 to 0.20 mV at tt, ss, ff and fs.
+     - Not built yet: the ``tc`` row at fs_hot from the nanoref DC benches
+       (op, temp, line), and the offset line of
+       ``analysis/nanoref_sizing.tcl``.
+   * - S3
+     - The mismatch budget sized only the input pair. In weak inversion the
+       load's VT mismatch refers to the input about one to one, and lvt PMOS
+       has an Avt of 10.9 mV um against 3.4 mV um for nfet_01v8. A 40-sample
+       Monte Carlo with a 16 um2 lvt load gave 2.4 mV of offset and 4.2 %
+       sigma/mean, and the PNPs' saturation-current mismatch (1.66 % per unit)
+       adds about 0.4 % of VR.
+     - serious
+     - The load and the PNPs are budgeted as well, with the load near
+       2,000 um2 in weak inversion, or smaller in strong inversion.
+     - Not built yet: the ``mismatch`` row from the nanoref DC benches (op,
+       temp, line), ``make mc``, and the mismatch budget of
+       ``analysis/nanoref_sizing.tcl``.
+   * - S4
+     - Meeting the line limit does not bound PSRR at 1 kHz. A core at 0.11 to
+       0.25 %/V gave -16 dB at VR and -37.9 dB at VREF at ff, 125 C with the
+       low filter corner when 1 pF on PG returned to ground, and -90 dB at
+       VREF when it returned to VDD.
+     - moderate
+     - PG's capacitance returns to VDD, VR's unfiltered supply gain at 1 kHz
+       is a budget line at every corner, and the PSRR leg of
+       ``filter_cap_deleted`` is predicted by simulation.
+     - Not built yet: the ``psrr`` row at all nine corners from the nanoref
+       psrr, noise and startup benches.
+   * - S5
+     - The tail headroom line failed at 125 C. With body effect a 20/20 um
+       input device at 10 nA needs 0.30 to 0.34 V of VGS, which left TAIL at
+       0.12 to 0.16 V against the 0.19 V of the plan.
+     - moderate
+     - The area is kept and W/L raised (64/6.25 um gave 0.21 to 0.25 V), or
+       lvt input devices are used.
+     - Not built yet: the headroom table of ``analysis/nanoref_sizing.tcl``,
+       and the ``line`` and ``tc`` rows at the hot corners from the nanoref DC
+       benches (op, temp, line).
+   * - 8.1
+     - No bench starts the reference with mismatch. At sf, -40 C the start-up
+       branch has to tell under 1 mV across R1 (false state) from 42 mV
+       (running). With a 20 mV trip point and a 1 um2 lvt PMOS sensing pair,
+       sigma is about 11 mV, so a sample at -2 sigma trips near -2 mV and is
+       already off in the false state. With both PNPs off NA equals NB, and a
+       clamp offset of a few mV of the wrong sign then holds the core at VR
+       near 0.23 V. The ramps run without mismatch and every Monte Carlo
+       sample of ``op`` starts in the running state from its ``.nodeset``, so
+       such a sample passes every row.
+     - serious
+     - Planned. Both supply ramps are run with mismatch samples, at least at
+       sf, -40 C, each sample ends with the running-state check, and the bench
+       fails if any sample is not running.
+     - Not built yet: the nanoref psrr, noise and startup benches.
+   * - 8.2
+     - Start-up is never tried at 1.4 V, the bottom of the specified supply
+       range of 1.4 to 1.95 V. Both ramps end at 1.8 V and the line sweep
+       starts running at 1.95 V, so it only shows that a running core keeps
+       running at 1.4 V. A start-up branch with two stacked thresholds that
+       needs 1.5 V at the slow cold corners passes every row, and the times
+       start when the supply crosses 1.62 V, which a ramp to 1.4 V never
+       does.
+     - serious
+     - Planned. Both ramps are also run to a final supply of 1.4 V at every
+       corner with the same settling limit, and times start at 90 % of the
+       final supply.
+     - Not built yet: the nanoref psrr, noise and startup benches.
+   * - 8.3
+     - No primitive can draw the self-cascode current sources (MPA, MPB, MPC,
+       MP1 and MP2) as one common-centroid group. ``scm`` draws a single pair
+       and ``mirror`` single transistors, so separate ``scm`` cells side by
+       side have different centroids. The layout check tests only the groups
+       it is given, LVS passes and the mismatch models hold no gradient, so no
+       row would show the error.
+     - moderate
+     - Planned. ``mirror`` accepts a self-cascode unit for each letter, the
+       five sources are declared as one group, and the block lists the groups
+       that the check must find.
+     - Not built yet: the layout check (``gossamer::check``) and its tcltest
+       cases, and the block's list of groups, which comes with the nanoref
+       layout and its faults in ``signoff/nanoref.toml``.
+   * - 8.4
+     - The start-up branch turns off on a core signal alone, so the bias
+       generator can be left at zero current. If the drop across R1 reaches
+       the trip point before the bias generator sustains itself, the branch
+       turns off, the bias falls back to zero and the clamp loses its tail
+       current. PG's capacitance to VDD then keeps the core conducting with VR
+       unregulated (10 pF and 1 pA move PG by only 0.1 V/s), and the DC state
+       check reads only core signals.
+     - serious
+     - Planned. The start-up branch stays on until both the bias generator's
+       current and the PNP current flow, and it restarts if either is lost.
+       The clamp's tail current is added to the state check.
+     - Not built yet: the tail-current state check of the nanoref DC benches
+       (op, temp, line), and the start-up runs of the nanoref psrr, noise and
+       startup benches.

@@ -1,0 +1,47 @@
+# Drawing steps shared by the primitives, in Magic internal units (5 nm)
+
+proc gossamer::internal {um} {
+    return [expr {int(round($um / $gossamer::grid))}]
+}
+
+proc gossamer::paint_rect {layer x0 y0 x1 y1} {
+    box values ${x0}i ${y0}i ${x1}i ${y1}i
+    paint $layer
+}
+
+# Paints the loop between two nested boxes.
+proc gossamer::paint_loop {layer outer inner} {
+    lassign $outer ox0 oy0 ox1 oy1
+    lassign $inner ix0 iy0 ix1 iy1
+    paint_rect $layer $ox0 $oy0 $ox1 $iy0
+    paint_rect $layer $ox0 $iy1 $ox1 $oy1
+    paint_rect $layer $ox0 $iy0 $ix0 $iy1
+    paint_rect $layer $ix1 $iy0 $ox1 $iy1
+}
+
+proc gossamer::grow {rect by} {
+    lassign $rect x0 y0 x1 y1
+    return [list [expr {$x0 - $by}] [expr {$y0 - $by}] [expr {$x1 + $by}] [expr {$y1 + $by}]]
+}
+
+proc gossamer::port_label {name layer rect index} {
+    box values {*}[lmap value $rect {string cat $value i}]
+    label $name c $layer
+    port $name make $index
+}
+
+# Opens a new, empty cell for editing.
+proc gossamer::start_cell {cell} {
+    if {$cell in [cellname list allcells]} {
+        error "cell $cell is already open in this session"
+    }
+    load $cell
+    box values 0 0 0 0
+}
+
+# Places one kit cell with its origin at (x, y) and names the instance.
+proc gossamer::place {cell name x y} {
+    box values ${x}i ${y}i ${x}i ${y}i
+    getcell $cell
+    identify $name
+}

@@ -1,0 +1,12 @@
+# gossamer: matched analog layout primitives for sky130A in Magic
+
+namespace eval gossamer {
+    variable home [file dirname [file normalize [info script]]]
+}
+
+foreach part {params pattern draw ring pnp_array extnet} {
+    source [file join $gossamer::home $part.tcl]
+}
+unset part
+
+package provide gossamer 0.1

@@ -1,0 +1,74 @@
+# Guard ring: tap diffusion with one or two contact rows, li and metal1 over the whole loop
+
+namespace eval gossamer {
+    # tap widths by kind and rows, contact size, tap enclosure of a contact, contact pitch
+    variable ring_rules {
+        ptap,1 82 ptap,2 154 ntap,1 96 ntap,2 154
+        contact 34 margin 24 pitch 72 nwell 36
+    }
+}
+
+# Draws a ring in the cell being edited.  Nothing of the ring lies inside
+# box, which is in internal units.  Returns the ring's geometry.
+proc gossamer::draw_ring {kind box} {
+    variable rings
+    variable ring_rules
+    set tap [dict get $rings $kind tap]
+    set rows [dict get $rings $kind rows]
+    set width [dict get $ring_rules $tap,$rows]
+    set contact [dict get $ring_rules contact]
+    set pitch [dict get $ring_rules pitch]
+
+    if {$tap eq "ntap"} {
+        set well [dict get $ring_rules nwell]
+        set diffusion nsubdiff
+        set cut nsubdiffcont
+    } else {
+        set well 0
+        set diffusion psubdiff
+        set cut psubdiffcont
+    }
+    set inner [grow $box $well]
+    set outer [grow $inner $width]
+
+    paint_loop $diffusion $outer $inner
+    paint_loop locali $outer $inner
+    paint_loop metal1 $outer $inner
+
+    # contact rows centred in the tap, one pitch apart
+    set first [expr {($width - $contact - ($rows - 1) * $pitch) / 2}]
+    set centrelines {}
+    for {set row 0} {$row < $rows} {incr row} {
+        set offset [expr {$first + $row * $pitch}]
+        set rowinner [grow $inner $offset]
+        set rowouter [grow $rowinner $contact]
+        paint_loop $cut $rowouter $rowinner
+        paint_loop viali $rowouter $rowinner
+        lappend centrelines [expr {$offset + $contact / 2}]
+    }
+    if {$tap eq "ntap"} {
+        paint_loop nwell [grow $outer $well] $box
+    }
+    return [dict create kind $kind tap $tap rows $rows inner $inner outer $outer \
+        width $width centrelines $centrelines]
+}
+
+proc gossamer::ring {cell params} {
+    set params [check_params ring $params {
+        ring {kind ring}
+        box  {kind box}
+    }]
+    set box [lmap value [dict get $params box] {internal $value}]
+
+    start_cell $cell
+    set drawn [draw_ring [dict get $params ring] $box]
+    set net [expr {[dict get $drawn tap] eq "ntap" ? "VDD" : "VSS"}]
+
+    # port on the middle of the bottom side
+    lassign [dict get $drawn outer] ox0 oy0 ox1 oy1
+    lassign [dict get $drawn inner] ix0 iy0 ix1 iy1
+    set middle [expr {($ox0 + $ox1) / 2}]
+    port_label $net metal1 [list [expr {$middle - 20}] $oy0 [expr {$middle + 20}] $iy0] 1
+
+    return [dict create ports [list $net] groups {} ring $drawn]
+}

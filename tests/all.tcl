@@ -1,0 +1,31 @@
+# Runs every tests/*.test file in one interpreter, prints "N passed, N failed"
+# and exits non-zero on any failure or skip, because tcltest's runAllTests exits 0 regardless.
+
+package require tcltest 2.5
+namespace import tcltest::*
+
+set tests_dir [file dirname [file normalize [info script]]]
+set root [file dirname $tests_dir]
+cd $root
+lappend auto_path [file join $root tcl]
+
+file mkdir [file join $root build test]
+configure -tmpdir [file join $root build test] -verbose {body error}
+
+foreach path [lsort [glob -directory $tests_dir *.test]] {
+    puts "== [file tail $path]"
+    if {[catch {source $path} message]} {
+        puts "$path: $message"
+        incr ::tcltest::numTests(Failed)
+    }
+}
+
+set passed $::tcltest::numTests(Passed)
+set failed $::tcltest::numTests(Failed)
+set skipped $::tcltest::numTests(Skipped)
+if {$skipped > 0} {
+    puts "skipped tests count as failures: [array get ::tcltest::skippedBecause]"
+    incr failed $skipped
+}
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

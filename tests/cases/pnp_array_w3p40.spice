@@ -1,0 +1,28 @@
+* pnp_array_w3p40: 1:8 pnp_05v5 core, W3p40L3p40 units, 16 dummies
+.subckt pnp_array_w3p40 EA EB VSS
+XA_0 VSS VSS EA sky130_fd_pr__pnp_05v5_W3p40L3p40
+XB_0 VSS VSS EB sky130_fd_pr__pnp_05v5_W3p40L3p40
+XB_1 VSS VSS EB sky130_fd_pr__pnp_05v5_W3p40L3p40
+XB_2 VSS VSS EB sky130_fd_pr__pnp_05v5_W3p40L3p40
+XB_3 VSS VSS EB sky130_fd_pr__pnp_05v5_W3p40L3p40
+XB_4 VSS VSS EB sky130_fd_pr__pnp_05v5_W3p40L3p40
+XB_5 VSS VSS EB sky130_fd_pr__pnp_05v5_W3p40L3p40
+XB_6 VSS VSS EB sky130_fd_pr__pnp_05v5_W3p40L3p40
+XB_7 VSS VSS EB sky130_fd_pr__pnp_05v5_W3p40L3p40
+XD_0 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
+XD_1 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
+XD_2 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
+XD_3 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
+XD_4 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
+XD_5 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
+XD_6 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
+XD_7 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
+XD_8 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
+XD_9 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
+XD_10 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
+XD_11 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
+XD_12 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
+XD_13 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
+XD_14 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
+XD_15 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
+.ends

@@ -1,0 +1,62 @@
+# Cases drawn in Magic through tcl/build.tcl, each into its own folder under build/test
+
+package require gossamer
+
+source [file join [file dirname [info script]] helpers.tcl]
+
+# port labels and instance names read back from a written .mag
+proc mag_contents {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set labels {}
+    set instances {}
+    set lines [split $text "\n"]
+    foreach line $lines next [lrange $lines 1 end] {
+        if {[regexp {^[rf]label (\S+) .* (\S+)$} $line -> layer name] && [string match "port *" $next]} {
+            lappend labels $name $layer
+        }
+        if {[regexp {^use (\S+)\s+(\S+)} $line -> cell name]} {
+            lappend instances $name
+        }
+    }
+    return [dict create labels $labels instances $instances]
+}
+
+set folder [file join [tcltest::temporaryDirectory] draw]
+
+foreach {case ports} {
+    ring_ptap       {VSS metal1}
+    ring_ntap2      {VDD metal1}
+    pnp_array       {EA metal3 EB metal3 VSS metal1}
+    pnp_array_w3p40 {EA metal3 EB metal3 VSS metal1}
+} {
+    set run [file join $folder $case]
+    test draw-$case-1 "$case is drawn and written" -body {
+        lassign [draw_case tests/cases/$case.dict $run] status output
+        list $status [file exists $run/mag/$case.mag] [file exists $run/gds/$case.gds] [file exists $run/lef/$case.lef]
+    } -result {0 1 1 1}
+
+    test draw-$case-2 "$case has its ports labelled on metal" -body {
+        dict get [mag_contents $run/mag/$case.mag] labels
+    } -result $ports
+}
+
+test draw-pnp-3 {every unit of the array is a named instance} -body {
+    lsort -dictionary [dict get [mag_contents $folder/pnp_array/mag/pnp_array.mag] instances]
+} -result [lsort -dictionary [concat A_0 [lmap n {0 1 2 3 4 5 6 7} {string cat B_ $n}] \
+    [lmap n {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {string cat D_ $n}]]]
+
+test draw-pnp-4 {the large unit is placed when asked for} -body {
+    set handle [open $folder/pnp_array_w3p40/mag/pnp_array_w3p40.mag]
+    set text [read $handle]
+    close $handle
+    regexp -all {use sky130_fd_pr__rf_pnp_05v5_W3p40L3p40 } $text
+} -result 25
+
+test draw-nokit-1 {a refused case stops Magic with an error and writes nothing} -body {
+    set run [file join $folder nokit]
+    lassign [draw_case tests/fixtures/nokit_array.dict $run] status output
+    list $status [string match "*key 'device': 'nokit' is not a device of the sky130A kit*" $output] \
+        [file exists $run/mag]
+} -result {1 1 0}

@@ -1,0 +1,120 @@
+# Parameter checking of the primitives
+
+package require gossamer
+
+set mos_rules {
+    device {kind device families mos}
+    w      {kind size axis w}
+    l      {kind size axis l}
+    fingers {kind count default 1}
+}
+
+test params-device-1 {a device the kit does not have is refused by key} -body {
+    gossamer::check_params mirror {device nokit w 1 l 1} $mos_rules
+} -returnCodes error -match glob -result {*key 'device': 'nokit' is not a device of the sky130A kit}
+
+test params-device-2 {a kit device of the wrong family is refused} -body {
+    gossamer::check_params mirror {device sky130_fd_pr__pnp_05v5_W0p68L0p68 w 1 l 1} $mos_rules
+} -returnCodes error -match glob -result {*key 'device': *is a pnp device*}
+
+test params-device-3 {a kit device that no primitive draws is refused} -body {
+    gossamer::check_params mirror {device sky130_fd_pr__nfet_g5v0d10v5 w 1 l 1} $mos_rules
+} -returnCodes error -match glob -result {*key 'device': *in the kit but not drawn*}
+
+test params-key-1 {an unknown key is refused by name} -body {
+    gossamer::check_params mirror {device sky130_fd_pr__nfet_01v8 w 1 l 1 width 2} $mos_rules
+} -returnCodes error -match glob -result {*unknown key 'width'*}
+
+test params-key-2 {a missing key is refused by name} -body {
+    gossamer::check_params mirror {device sky130_fd_pr__nfet_01v8 w 1} $mos_rules
+} -returnCodes error -result {mirror: missing key 'l'}
+
+test params-key-3 {a value that is no dict is refused} -body {
+    gossamer::check_params mirror {device sky130_fd_pr__nfet_01v8 w} $mos_rules
+} -returnCodes error -match glob -result {*not a dict*}
+
+test params-key-4 {defaults are filled in} -body {
+    dict get [gossamer::check_params mirror {device sky130_fd_pr__nfet_01v8 w 1 l 1} $mos_rules] fingers
+} -result 1
+
+test params-size-1 {a width 5 nm under the kit minimum is refused} -body {
+    gossamer::check_params mirror {device sky130_fd_pr__nfet_01v8 w 0.415 l 0.15} $mos_rules
+} -returnCodes error -match glob -result {*key 'w' = 0.415 is below the kit minimum 0.42*}
+
+test params-size-2 {the kit minimum itself is taken} -body {
+    dict get [gossamer::check_params mirror {device sky130_fd_pr__nfet_01v8 w 0.42 l 0.15} $mos_rules] w
+} -result 0.42
+
+test params-size-3 {an lvt PMOS length 5 nm under its own minimum is refused} -body {
+    gossamer::check_params mirror {device sky130_fd_pr__pfet_01v8_lvt w 1 l 0.345} $mos_rules
+} -returnCodes error -match glob -result {*key 'l' = 0.345 is below the kit minimum 0.35*}
+
+test params-size-4 {a size off the 5 nm grid is refused} -body {
+    gossamer::check_params mirror {device sky130_fd_pr__nfet_01v8 w 1.002 l 1} $mos_rules
+} -returnCodes error -match glob -result {*key 'w' = 1.002 is off the 5 nm grid}
+
+test params-size-5 {a negative size is refused} -body {
+    gossamer::check_params mirror {device sky130_fd_pr__nfet_01v8 w -1 l 1} $mos_rules
+} -returnCodes error -match glob -result {*key 'w' must be positive*}
+
+test params-size-6 {a size that is no number is refused} -body {
+    gossamer::check_params mirror {device sky130_fd_pr__nfet_01v8 w 1u l 1} $mos_rules
+} -returnCodes error -match glob -result {*key 'w' must be a number in um*}
+
+test params-size-7 {a fixed-width resistor 5 nm over its width is refused} -body {
+    gossamer::check_params res_array {device sky130_fd_pr__res_xhigh_po_0p35 w 0.355 l 1} {
+        device {kind device families res}
+        w {kind size axis w}
+        l {kind size axis l}
+    }
+} -returnCodes error -match glob -result {*key 'w' = 0.355 is above the kit maximum 0.35*}
+
+test params-count-1 {a count of zero is refused} -body {
+    gossamer::check_params mirror {device sky130_fd_pr__nfet_01v8 w 1 l 1 fingers 0} $mos_rules
+} -returnCodes error -match glob -result {*key 'fingers' must be a whole number*}
+
+test params-ring-1 {the PNP array refuses an ntap ring} -body {
+    gossamer::pnp_array unused {ring ntap}
+} -returnCodes error -match glob -result {*key 'ring': pnp_array needs a ptap ring, not ntap}
+
+test params-ring-2 {an unknown ring kind is refused} -body {
+    gossamer::ring unused {ring ptap3 box {0 0 1 1}}
+} -returnCodes error -match glob -result {*key 'ring': 'ptap3' is not a ring kind*}
+
+test params-ring-3 {a ring box off the grid is refused} -body {
+    gossamer::ring unused {ring ptap box {0 0 1.0025 1}}
+} -returnCodes error -match glob -result {*key 'box': '1.0025' is not a number on the 5 nm grid}
+
+test params-ring-4 {an inverted ring box is refused} -body {
+    gossamer::ring unused {ring ptap box {0 2 1 1}}
+} -returnCodes error -match glob -result {*key 'box' needs x1 above x0*}
+
+test params-pattern-1 {the PNP array refuses a pattern with no dummy border, naming the row} -body {
+    gossamer::pnp_array unused {pattern {BBB BAB BBB}}
+} -returnCodes error -match glob -result {*key 'pattern': pattern row 1 'BBB' is on the border*}
+
+test params-pattern-2 {the PNP array refuses three letters in one column} -body {
+    gossamer::pnp_array unused {pattern {DDDDD DABCD DCBAD DBCAD DDDDD}}
+} -returnCodes error -match glob -result {*pattern column 2 holds A, B, C*}
+
+test params-pnp-1 {the PNP array refuses a MOS device} -body {
+    gossamer::pnp_array unused {device sky130_fd_pr__nfet_01v8}
+} -returnCodes error -match glob -result {*is a mos device, and pnp_array draws pnp}
+
+test params-kit-1 {with PDK_ROOT unset a device cannot be judged, which is an error} -setup {
+    set saved $::env(PDK_ROOT)
+    unset ::env(PDK_ROOT)
+} -body {
+    gossamer::check_params mirror {device sky130_fd_pr__nfet_01v8 w 1 l 1} $mos_rules
+} -cleanup {
+    set ::env(PDK_ROOT) $saved
+} -returnCodes error -result {PDK_ROOT is not set, so the kit's devices cannot be read}
+
+test params-kit-2 {a PDK_ROOT without the kit's device folder is an error} -setup {
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) [file join [tcltest::temporaryDirectory] nokit]
+} -body {
+    gossamer::check_params mirror {device sky130_fd_pr__nfet_01v8 w 1 l 1} $mos_rules
+} -cleanup {
+    set ::env(PDK_ROOT) $saved
+} -returnCodes error -match glob -result {the kit has no device folder *nokit*}

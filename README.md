@@ -1,0 +1,62 @@
+# gossamer-tiles
+
+Analog layout on the open sky130A process kit. A Tcl library of Magic layout
+primitives draws matched cells from a parameter dict: guard rings and a 1:8
+PNP array with dummies now, and interdigitated and common-centroid mirrors, a
+self-cascode pair, res_xhigh_po and cap_mim_m3_1 arrays next. From them come a
+nanopower sub-1V PNP voltage reference (`nanoref`) and a 32.768 kHz Pierce
+crystal oscillator (`xosc32k`), neither of which is built yet.
+
+Each case is a dict in `tests/cases/` with a hand-written schematic netlist
+beside it. `make` draws its `.mag`, GDS and LEF in `build/`, and sign-off
+judges the drawn cells for DRC, LVS and the specification's rows, with
+benches in plain SPICE and ngspice control scripts under `benches/`.
+
+## Tools it needs
+
+- Magic (8.3), netgen, ngspice (45) and KLayout, on PATH;
+- the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`);
+- tclsh 8.6 with tcllib (Debian packages `tcl` and `tcllib`) and GNU make;
+- `signoff`, the project's sign-off command, on PATH. Its last line decides:
+  only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
+  that failed is listed in `signoff/pending` with its reason; it is not a
+  sign-off.
+
+Every package the project names is served on this machine, so no stand-in
+package is used.
+
+## Commands
+
+    make        # draws every case into build/ and runs signoff on every configuration
+    make test   # the tcltest cases; ends with "N passed, N failed", non-zero on any failure
+
+`make` ends, for each configuration, with the last line of its `signoff run`
+and fails unless that run exited 0 with `SIGNOFF PASS` or `SIGNOFF OPEN`.
+CI runs `.ci/run`, which installs the Debian packages, checks the tools, runs
+`make test` and `make`, and prints `signoff/pending`.
+
+## Layout
+
+- `tcl/gossamer/` the Tcl package (`package require gossamer` inside
+  `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc`);
+  `tcl/build.tcl` draws one case.
+- `tests/` tcltest files and their runner `tests/all.tcl`; `tests/cases/`
+  the cases, their schematics and committed LEF views; `tests/fixtures/`.
+- `benches/` SPICE benches; `signoff/` the configurations, the locked
+  specification and the pending list.
+- `doc/prims.md` the primitives' datasheet; `doc/design_review.rst` the
+  design review's findings and what covers each.
+
+## Cases and their parameters
+
+    primitive ring
+    params {ring ptap box {0 0 10 6}}
+
+    primitive pnp_array
+    params {device sky130_fd_pr__pnp_05v5_W0p68L0p68 pattern {DDDDD DBBBD DBABD DBBBD DDDDD} ring ptap}
+
+Ring kinds are `ptap`, `ptap2`, `ntap` and `ntap2` (one or two contact rows).
+A key the primitive does not take, a missing key, a device the kit does not
+have, a size off the 5 nm grid or under the kit's minimum, and a pattern of
+unequal rows or with a border that is not all `D` are refused with an error
+naming the key or row, before anything is drawn.
