@@ -12,12 +12,22 @@ lappend auto_path [file join $root tcl]
 file mkdir [file join $root build test]
 configure -tmpdir [file join $root build test] -verbose {body error}
 
+# every run below must leave the kit as it found it
+package require gossamer
+set kit_before [gossamer::file_state $env(PDK_ROOT)]
+
 foreach path [lsort [glob -directory $tests_dir *.test]] {
     puts "== [file tail $path]"
     if {[catch {source $path} message]} {
         puts "$path: $message"
         incr ::tcltest::numTests(Failed)
     }
+}
+
+set kit_changes [gossamer::file_changes $kit_before [gossamer::file_state $env(PDK_ROOT)]]
+if {[llength $kit_changes] > 0} {
+    puts "the tests changed the kit under PDK_ROOT:\n  [join $kit_changes "\n  "]"
+    incr ::tcltest::numTests(Failed)
 }
 
 set passed $::tcltest::numTests(Passed)

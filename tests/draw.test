@@ -60,3 +60,65 @@ test draw-nokit-1 {a refused case stops Magic with an error and writes nothing} 
     list $status [string match "*key 'device': 'nokit' is not a device of the sky130A kit*" $output] \
         [file exists $run/mag]
 } -result {1 1 0}
+
+# A PNP unit is the kit's fixed-layout cell, because the device's model holds
+# only for that drawing; every other shape is our own, so no other kit cell
+# may be instanced.  Returns the cells a .mag instances that are not allowed.
+proc unexpected_cells {path allowed} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set found {}
+    foreach line [split $text "\n"] {
+        if {![string match "use *" $line]} continue
+        if {[catch {llength $line} count] || $count < 3} {
+            error "$path: unreadable instance line '$line'"
+        }
+        set cell [lindex $line 1]
+        if {$cell ni $allowed && $cell ni $found} {
+            lappend found $cell
+        }
+    }
+    return [lsort $found]
+}
+
+# the kit cells that a drawn case may instance, from the groups it declared
+proc allowed_cells {drawn_path} {
+    set handle [open $drawn_path]
+    set drawn [read $handle]
+    close $handle
+    set allowed {}
+    foreach group [dict get $drawn groups] {
+        set device [dict get $group device]
+        if {[dict exists $gossamer::pnp_units $device]} {
+            lappend allowed [dict get $gossamer::pnp_units $device kitcell]
+        }
+    }
+    return $allowed
+}
+
+foreach path [lsort [glob tests/cases/*.dict]] {
+    set case [file rootname [file tail $path]]
+    set run [file join $folder kitcells $case]
+    test draw-kitcell-$case "$case instances no kit cell but its PNP unit's" -body {
+        lassign [draw_case $path $run] status output
+        if {$status} { error $output }
+        unexpected_cells $run/mag/$case.mag [allowed_cells $run/mag/$case.drawn]
+    } -result {}
+}
+
+test draw-kitcell-pnp {the PNP array instances its unit's kit cell 25 times} -body {
+    set handle [open $folder/kitcells/pnp_array/mag/pnp_array.mag]
+    set text [read $handle]
+    close $handle
+    list [allowed_cells $folder/kitcells/pnp_array/mag/pnp_array.drawn] \
+        [regexp -all -line {^use sky130_fd_pr__rf_pnp_05v5_W0p68L0p68 } $text]
+} -result {sky130_fd_pr__rf_pnp_05v5_W0p68L0p68 25}
+
+test draw-kitcell-foreign {a kit cell other than the unit's is found} -body {
+    unexpected_cells tests/fixtures/foreign_cell.mag {sky130_fd_pr__rf_pnp_05v5_W0p68L0p68}
+} -result {sky130_fd_pr__rf_npn_05v5_W1p00L1p00}
+
+test draw-kitcell-garbled {an instance line with no instance name is an error} -body {
+    unexpected_cells tests/fixtures/garbled_use.mag {}
+} -returnCodes error -match glob -result {*garbled_use.mag: unreadable instance line 'use sky130_fd_pr__rf_pnp_05v5_W0p68L0p68'}

@@ -118,3 +118,61 @@ test params-kit-2 {a PDK_ROOT without the kit's device folder is an error} -setu
 } -cleanup {
     set ::env(PDK_ROOT) $saved
 } -returnCodes error -match glob -result {the kit has no device folder *nokit*}
+
+# Ring openings: the smallest each kind allows is taken, 5 nm under it is refused
+foreach {kind narrow short} {
+    ptap  0.27 2
+    ptap2 0.27 2
+    ntap  1.27 3
+    ntap2 1.27 1.27
+} {
+    test params-opening-$kind-1 "a $kind ring takes an opening of $narrow um" -body {
+        set tap [dict get $gossamer::rings $kind tap]
+        list [gossamer::ring_opening_problems $tap $narrow $short] [gossamer::ring_opening_problems $tap $short $narrow]
+    } -result {{} {}}
+
+    set under [format %.3f [expr {$narrow - 0.005}]]
+    test params-opening-$kind-2 "a $kind ring refuses an opening $under um wide, naming box" -body {
+        gossamer::ring unused [list ring $kind box [list 0 0 $under $short]]
+    } -returnCodes error -match glob -result "ring: key 'box': the opening of $under x * um is not allowed in a $kind ring: *"
+
+    test params-opening-$kind-3 "a $kind ring refuses an opening $under um high, naming box" -body {
+        gossamer::ring unused [list ring $kind box [list 10 10 [expr {10 + $short}] [expr {10 + $under}]]]
+    } -returnCodes error -match glob -result "ring: key 'box': the opening of * x $under um is not allowed in a $kind ring: *"
+}
+
+test params-opening-ptap-area-1 {a ptap ring takes a square opening of 0.375 um, just over the metal1 hole area} -body {
+    gossamer::ring_opening_problems ptap 0.375 0.375
+} -result {}
+
+test params-opening-ptap-area-2 {a ptap ring refuses a square opening of 0.37 um for its metal1 hole area} -body {
+    gossamer::ring unused {ring ptap2 box {0 0 0.37 0.37}}
+} -returnCodes error -result {ring: key 'box': the opening of 0.370 x 0.370 um is not allowed in a ptap2 ring: the metal1 hole of 0.1369 um2 is under m1.7 (0.14 um2)}
+
+test params-opening-ptap-implant-1 {a ptap opening of 0.625 um leaves an implant gap that fails n/psdm.1, either way round} -body {
+    list [gossamer::ring_opening_problems ptap 2 0.625] [gossamer::ring_opening_problems ptap 0.625 2]
+} -result [lrepeat 2 {{the implant gap of 0.375 um is neither closed by Magic (up to 0.37 um) nor wide enough for n/psdm.1 (0.38 um)}}]
+
+test params-opening-ptap-implant-3 {the ring refuses that opening, naming box} -body {
+    gossamer::ring unused {ring ptap box {0 0 0.625 3}}
+} -returnCodes error -match glob -result {ring: key 'box': the opening of 0.625 x 3.000 um is not allowed in a ptap ring: the implant gap*}
+
+test params-opening-ptap-implant-2 {openings of 0.62 and 0.63 um are taken} -body {
+    list [gossamer::ring_opening_problems ptap 0.62 2] [gossamer::ring_opening_problems ptap 0.63 2]
+} -result {{} {}}
+
+test params-opening-ntap-1 {an ntap opening under nwell.2a names the rule} -body {
+    gossamer::ring_opening_problems ntap 0.67 10
+} -result {{the nwell gap of 0.670 um is under nwell.2a (1.27 um)}}
+
+test params-opening-ntap-2 {a 5 nm square ntap opening also fails the metal1 hole area} -body {
+    gossamer::ring_opening_problems ntap 0.005 0.005
+} -result {{the nwell gap of 0.005 um is under nwell.2a (1.27 um)} {the metal1 hole of 0.1332 um2 is under m1.7 (0.14 um2)}}
+
+test params-opening-draw-1 {a ring drawn for another primitive is refused in the same way} -body {
+    gossamer::draw_ring ptap {0 0 53 400}
+} -returnCodes error -result {ptap ring opening {0 0 53 400} (internal units): the tap gap of 0.265 um is under difftap.3 (0.27 um)}
+
+test params-rule-1 {a rule the primitives do not know is an error} -body {
+    gossamer::rule nokit.1
+} -returnCodes error -result {no kit rule 'nokit.1' is known to the primitives}

@@ -7,21 +7,27 @@ source [file join [file dirname [info script]] helpers.tcl]
 
 set folder [file join [tcltest::temporaryDirectory] ring]
 
-foreach {case port stray} {
-    ring_ptap  VSS {}
-    ring_ntap2 VDD {{net 'VDD' is on no expected port (a split ring or a stray net)}}
-} {
+# every ring case, its port taken from its tap
+foreach path [lsort [glob tests/cases/ring_*.dict]] {
+    set case [file rootname [file tail $path]]
+    set handle [open $path]
+    set kind [dict get [dict get [read $handle] params] ring]
+    close $handle
+    set port [expr {[dict get $gossamer::rings $kind tap] eq "ntap" ? "VDD" : "VSS"}]
+    set other [expr {$port eq "VSS" ? "VDD" : "VSS"}]
+    # the ntap ring is a labelled net of its own; a ptap ring joins the substrate
+    set stray [expr {$port eq "VDD" ? [list "net 'VDD' is on no expected port (a split ring or a stray net)"] : {}}]
+
     set run [file join $folder $case]
     test ring-net-$case-1 "$case extracts to one net on its port and no device" -body {
-        lassign [draw_case tests/cases/$case.dict $run] status output
+        lassign [draw_case $path $run] status output
         if {$status} { error $output }
         gossamer::ring_net_problems [extract_cell $run/mag $case] $port
     } -result {}
 
     test ring-net-$case-2 "$case is refused against the other ring's port" -body {
-        set other [expr {$port eq "VSS" ? "VDD" : "VSS"}]
         gossamer::ring_net_problems $run/mag/$case.ext $other
-    } -result [concat [list "port '[expr {$port eq "VSS" ? "VDD" : "VSS"}]' is missing" "port '$port' is not expected"] $stray]
+    } -result [concat [list "port '$other' is missing" "port '$port' is not expected"] $stray]
 }
 
 # a strip cut across both sides of the ntap ring and its nwell leaves two halves

@@ -45,3 +45,18 @@ proc gossamer::place {cell name x y} {
     getcell $cell
     identify $name
 }
+
+# Sets the edit cell's LEF outline to its drawn box grown to cover the tap
+# implant around the ring. Magic paints no implant layer; its GDS output adds
+# one outside the tap, so without this the LEF would sit inside the GDS and
+# two cells abutted by their LEF outlines could overlap implants.
+proc gossamer::set_outline {ring} {
+    select top cell
+    lassign [box values] x0 y0 x1 y1
+    select clear
+    lassign [grow [dict get $ring outer] [internal [rule n/psdm.5b]]] ix0 iy0 ix1 iy1
+    set outline [list [expr {min($x0, $ix0)}] [expr {min($y0, $iy0)}] \
+        [expr {max($x1, $ix1)}] [expr {max($y1, $iy1)}]]
+    property FIXED_BBOX [join [lmap value $outline {string cat $value i}]]
+    return $outline
+}

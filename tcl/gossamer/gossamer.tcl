@@ -4,7 +4,7 @@ namespace eval gossamer {
     variable home [file dirname [file normalize [info script]]]
 }
 
-foreach part {params pattern draw ring pnp_array extnet} {
+foreach part {rules params pattern draw ring pnp_array extnet extract} {
     source [file join $gossamer::home $part.tcl]
 }
 unset part

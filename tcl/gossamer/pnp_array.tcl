@@ -159,5 +159,6 @@ proc gossamer::pnp_array {cell params} {
 
     set group [dict create name core device [dict get $params device] pattern $rows \
         letters [dict get $layout letters] instances $instances]
-    return [dict create ports $ports groups [list $group] ring $drawn]
+    set outline [set_outline $drawn]
+    return [dict create ports $ports groups [list $group] ring $drawn outline $outline]
 }

@@ -4,7 +4,7 @@ namespace eval gossamer {
     # tap widths by kind and rows, contact size, tap enclosure of a contact, contact pitch
     variable ring_rules {
         ptap,1 82 ptap,2 154 ntap,1 96 ntap,2 154
-        contact 34 margin 24 pitch 72 nwell 36
+        contact 34 margin 24 pitch 72
     }
 }
 
@@ -15,12 +15,17 @@ proc gossamer::draw_ring {kind box} {
     variable ring_rules
     set tap [dict get $rings $kind tap]
     set rows [dict get $rings $kind rows]
+    lassign $box x0 y0 x1 y1
+    set problems [ring_opening_problems $tap [expr {($x1 - $x0) * $gossamer::grid}] [expr {($y1 - $y0) * $gossamer::grid}]]
+    if {[llength $problems] > 0} {
+        error "$kind ring opening {$box} (internal units): [join $problems {; }]"
+    }
     set width [dict get $ring_rules $tap,$rows]
     set contact [dict get $ring_rules contact]
     set pitch [dict get $ring_rules pitch]
 
     if {$tap eq "ntap"} {
-        set well [dict get $ring_rules nwell]
+        set well [internal [rule difftap.10]]
         set diffusion nsubdiff
         set cut nsubdiffcont
     } else {
@@ -58,6 +63,12 @@ proc gossamer::ring {cell params} {
         ring {kind ring}
         box  {kind box}
     }]
+    lassign [dict get $params box] x0 y0 x1 y1
+    set tap [dict get $gossamer::rings [dict get $params ring] tap]
+    set problems [ring_opening_problems $tap [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
+    if {[llength $problems] > 0} {
+        error "ring: key 'box': the opening of [format %.3f [expr {$x1 - $x0}]] x [format %.3f [expr {$y1 - $y0}]] um is not allowed in a [dict get $params ring] ring: [join $problems {; }]"
+    }
     set box [lmap value [dict get $params box] {internal $value}]
 
     start_cell $cell
@@ -70,5 +81,6 @@ proc gossamer::ring {cell params} {
     set middle [expr {($ox0 + $ox1) / 2}]
     port_label $net metal1 [list [expr {$middle - 20}] $oy0 [expr {$middle + 20}] $iy0] 1
 
-    return [dict create ports [list $net] groups {} ring $drawn]
+    set outline [set_outline $drawn]
+    return [dict create ports [list $net] groups {} ring $drawn outline $outline]
 }

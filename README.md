@@ -29,6 +29,12 @@ package is used.
 
     make        # draws every case into build/ and runs signoff on every configuration
     make test   # the tcltest cases; ends with "N passed, N failed", non-zero on any failure
+    make lef    # copies the rebuilt LEF views over the committed ones
+
+Extractions that the tests run work on a flattened copy of the cell under
+`build/`, because Magic writes a `.ext` beside every subcell, kit cells
+included, and `make test` fails if anything under `$PDK_ROOT` is new or
+changed when it ends.
 
 `make` ends, for each configuration, with the last line of its `signoff run`
 and fails unless that run exited 0 with `SIGNOFF PASS` or `SIGNOFF OPEN`.
@@ -41,7 +47,8 @@ CI runs `.ci/run`, which installs the Debian packages, checks the tools, runs
   `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc`);
   `tcl/build.tcl` draws one case.
 - `tests/` tcltest files and their runner `tests/all.tcl`; `tests/cases/`
-  the cases, their schematics and committed LEF views; `tests/fixtures/`.
+  the cases, their schematics and committed LEF views (written by Magic
+  through `make lef`); `tests/fixtures/`.
 - `benches/` SPICE benches; `signoff/` the configurations, the locked
   specification and the pending list.
 - `doc/prims.md` the primitives' datasheet; `doc/design_review.rst` the
@@ -56,7 +63,10 @@ CI runs `.ci/run`, which installs the Debian packages, checks the tools, runs
     params {device sky130_fd_pr__pnp_05v5_W0p68L0p68 pattern {DDDDD DBBBD DBABD DBBBD DDDDD} ring ptap}
 
 Ring kinds are `ptap`, `ptap2`, `ntap` and `ntap2` (one or two contact rows).
-A key the primitive does not take, a missing key, a device the kit does not
+A ring's box is its opening, and an opening that the ring's layers cannot
+span is refused: a ptap ring needs sides of 0.27 um or more, a metal1 hole of
+0.14 um2 or more and no side of exactly 0.625 um, and an ntap ring needs
+sides of 1.27 um or more (`doc/prims.md` gives the rules). A key the primitive does not take, a missing key, a device the kit does not
 have, a size off the 5 nm grid or under the kit's minimum, and a pattern of
 unequal rows or with a border that is not all `D` are refused with an error
 naming the key or row, before anything is drawn.

@@ -4,23 +4,35 @@ Figures of the primitive cases in `tests/cases/`, drawn by `make` and judged
 by `signoff run signoff/prims.toml` (corners tt 27 C, ss -40 C with resistors
 and capacitors high, ff 125 C with them low, all at 1.8 V).
 
-The figures below come from two runs on 2026-12-24 at the tree this file was
-committed with:
+The figures below come from these runs on 2026-12-24, at the tree this file
+was committed with:
 
 - run A: `make` (which ends in `signoff run signoff/prims.toml`), read from
-  `build/signoff/prims/report.json`: the judged rows, on the extracted
-  netlists;
-- run B: `signoff sim signoff/prims.toml BENCH --corner C` and the same with
-  `--schematic`, for each bench and corner, read from its printed lines:
-  dVBE at each corner and the mismatch spread, with 20 samples in each run.
+  its printed rows and figures. These are the judged rows, on the extracted
+  netlists.
+- run B: `signoff sim signoff/prims.toml BENCH --corner C --samples 20`, and
+  the same with `--schematic`, for each bench and corner, read from the
+  printed lines.
+- run C: `signoff sim signoff/prims.toml BENCH --corner tt --schematic
+  --samples 300` for each bench.
+- run D: `make test`, whose `tests/pnp_slope.test` prints the 1:7 slope,
+  the hand sigmas next to the simulated ones, and the slopes of the model
+  card copies.
 
 ## pnp_array and pnp_array_w3p40: 1:8 PNP array with dummies
 
-A 5x5 array of `sky130_fd_pr__pnp_05v5` units: Q1 (letter A) in the centre,
-the eight Q2 units (letter B) around it, and a border of 16 dummy units, in a
-ptap guard ring. Pattern `DDDDD DBBBD DBABD DBBBD DDDDD`. Every unit is a
-named instance (`A_0`, `B_0` to `B_7`, `D_0` to `D_15`). The unit is
-`W0p68L0p68` (default) or `W3p40L3p40`.
+A 5x5 array of `sky130_fd_pr__pnp_05v5` units. Q1 (letter A) sits in the
+centre, the eight Q2 units (letter B) around it, and a border of 16 dummy
+units, all inside a ptap guard ring. The pattern is `DDDDD DBBBD DBABD DBBBD
+DDDDD`. Every unit is a named instance (`A_0`, `B_0` to `B_7`, `D_0` to
+`D_15`). The unit is `W0p68L0p68` (default) or `W3p40L3p40`.
+
+Each unit is the kit's fixed-layout cell (`sky130_fd_pr__rf_pnp_05v5_W0p68L0p68`
+or `_W3p40L3p40`), placed as Magic's own device generator places it
+(`sky130::fixed_draw`), because the device's model holds only for that
+drawing. Everything around the units (placement, dummies, straps, routing and
+the ring) is drawn by `pnp_array`. No other kit cell is instanced in any case,
+which `tests/draw.test` checks on every drawn case.
 
 | Pin | Layer  | Use |
 |-----|--------|-----|
@@ -28,71 +40,184 @@ named instance (`A_0`, `B_0` to `B_7`, `D_0` to `D_15`). The unit is
 | EB  | metal3 | emitters of Q2 (eight units in parallel) |
 | VSS | metal1 | bases, collectors (substrate), dummy emitters and the ring |
 
-Bench `benches/prims/pnp_dvbe.sp` (and `pnp_dvbe_w3p40.sp`): 100 nA into EA
-and 100 nA into EB from the supply, so Q2 runs at an eighth of Q1's current
-density. `dvbe_mv` is V(EA) - V(EB) at the corner's temperature, and
+Bench `benches/prims/pnp_dvbe.sp` (and `pnp_dvbe_w3p40.sp`) forces 100 nA
+into EA and 100 nA into EB from the supply, so Q2 runs at an eighth of Q1's
+current density. `dvbe_mv` is V(EA) - V(EB) at the corner's temperature, and
 `slope_uv_per_k` the end-point slope of dVBE from -40 to 125 C.
 
 Figures of the W0p68L0p68 array (`pnp_array`, bench `pnp_dvbe`):
 
 | Figure | Limit | Schematic | Extracted | Worst corner | Run |
 |--------|-------|-----------|-----------|--------------|-----|
-| `pnp_slope`, slope of dVBE | 178 to 187 uV/K | 183.81 to 184.07 | 183.81 to 184.07 | ff_hot, 184.07 | A (extracted), B |
-| `pnp_match`, sigma of `dvbe_mv`, 20 samples at tt | at most 1.0 mV | 0.412 mV | 0.451 mV | tt is the only corner judged | A (extracted), B |
+| `pnp_slope`, slope of dVBE | 178 to 187 uV/K | 183.81 to 184.07 | 183.81 to 184.07 | ff_hot, 184.07 | A, B |
+| `pnp_slope_mismatch`, slope of each of 20 samples at tt | 178 to 187 uV/K | 180.51 to 187.46 | 179.41 to 190.28, **missed** | tt sample 10, 190.28 | A, B |
+| `pnp_match`, sigma of `dvbe_mv`, 20 samples at tt | at most 1.0 mV | 0.412 mV | 0.451 mV | tt is the only corner judged | A, B |
 | `dvbe_mv` at tt / ss_cold / ff_hot | none | 55.96 / 43.39 / 73.68 mV | the same | | B |
-| sigma of `dvbe_mv` at ss_cold / ff_hot | none | 0.347 / 0.574 mV | 0.388 / 0.624 mV | ff_hot | B |
-| slope over 20 mismatch samples at tt | none | 180.5 to 187.5 uV/K (sigma 2.4) | 179.4 to 190.3 uV/K (sigma 2.7) | | B |
-| area, ring included | none | | 457.7 um2 (20.42 x 22.02 um) | | A |
+| sigma of `dvbe_mv` at ss_cold / ff_hot, 20 samples | none | 0.347 / 0.574 mV | 0.388 / 0.624 mV | ff_hot | B |
+| sigma of the slope, 20 samples at tt | none | 2.37 uV/K | 2.68 uV/K | | B |
+| 300 samples at tt: sigma of `dvbe_mv`, sigma and range of the slope | none | 0.514 mV, 2.44 uV/K, 177.45 to 190.27 (34 outside the band) | | | C |
+| area, ring included | none | | 457.7 um2 (20.67 x 22.145 um) | | A |
 
 Figures of the W3p40L3p40 array (`pnp_array_w3p40`, bench `pnp_dvbe_w3p40`):
 
 | Figure | Limit | Schematic | Extracted | Worst corner | Run |
 |--------|-------|-----------|-----------|--------------|-----|
-| `pnp_slope_w3p40`, slope of dVBE | 178 to 187 uV/K | 180.97 to 181.23 | 180.97 to 181.23 | ss_cold, 180.97 | A (extracted), B |
-| `pnp_match_w3p40`, sigma of `dvbe_mv`, 20 samples at tt | at most 1.0 mV | 0.065 mV | 0.073 mV | tt is the only corner judged | A (extracted), B |
+| `pnp_slope_w3p40`, slope of dVBE | 178 to 187 uV/K | 180.97 to 181.23 | 180.97 to 181.23 | ss_cold, 180.97 | A, B |
+| `pnp_slope_mismatch_w3p40`, slope of each of 20 samples at tt | 178 to 187 uV/K | 179.28 to 182.88 | 178.52 to 183.50 | tt sample 8, 178.52 | A, B |
+| `pnp_match_w3p40`, sigma of `dvbe_mv`, 20 samples at tt | at most 1.0 mV | 0.065 mV | 0.073 mV | tt is the only corner judged | A, B |
 | `dvbe_mv` at tt / ss_cold / ff_hot | none | 54.61 / 42.55 / 72.33 mV | the same | | B |
-| sigma of `dvbe_mv` at ss_cold / ff_hot | none | 0.087 / 0.147 mV | 0.107 / 0.157 mV | ff_hot | B |
-| slope over 20 mismatch samples at tt | none | 179.3 to 182.9 uV/K (sigma 1.2) | 178.5 to 183.5 uV/K (sigma 1.3) | | B |
-| area, ring included | none | | 1225.0 um2 | | A |
+| sigma of `dvbe_mv` at ss_cold / ff_hot, 20 samples | none | 0.087 / 0.147 mV | 0.107 / 0.157 mV | ff_hot | B |
+| sigma of the slope, 20 samples at tt | none | 1.17 uV/K | 1.33 uV/K | | B |
+| 300 samples at tt: sigma of `dvbe_mv`, sigma and range of the slope | none | 0.078 mV, 1.09 uV/K, 178.53 to 183.98 (none outside) | | | C |
+| area, ring included | none | | 1225.0 um2 (34.27 x 35.745 um) | | A |
+
+The area is signoff's `area_um2`, the bounding box of the GDS that Magic
+writes, which includes the p+ implant 0.125 um outside the ring's tap.
 
 The nominal figures of the schematic and the extracted netlist agree to the
 last printed digit, because the extracted parasitics are capacitances of a few
-femtofarads and the bench is DC. The sigmas of the two differ by up to 15 %,
-within what 20 samples allow (a sigma estimated from 20 samples has a
-standard error of about 16 %).
+femtofarads and the bench is DC. Their mismatch figures are two different sets
+of draws, not one set seen twice. Magic's netlist lists the units in another
+order (its first device is a Q2 unit, and dummies come between), so the same
+seed gives each unit a different draw. The two sigmas then differ as two
+independent 20-sample estimates do, by up to 23 % here (W3p40L3p40 at
+ss_cold, 0.087 against 0.107 mV), where each estimate alone has a standard
+error of about 16 %.
 
-Hand values, recomputed by `tests/pnp_slope.test`:
+### Slope over mismatch, and the unit the reference uses
 
-- slope (k/q) ln 8 = 179.2 uV/K; the simulated slope sits 1 to 3 % higher,
-  which the model's emission coefficient accounts for. A 1:7 array would give
-  (k/q) ln 7 = 167.7 uV/K by hand, about 172 in the model, and fails the row.
-- dVBE at 27 C: (kT/q) ln 8 = 53.76 mV by hand against 55.96 mV simulated.
-- sigma of dVBE: with the kit's 1.66 % per-unit saturation-current mismatch,
-  (kT/q) x 0.0166 x sqrt(1 + 1/8) = 0.455 mV at 27 C, against 0.451 mV
-  simulated (run A).
+The `pnp_slope_mismatch` row holds every one of 20 samples at tt to the same
+band as the nominal slope. The W0p68L0p68 array misses it (one sample at
+190.28 uV/K extracted, and 34 of 300 schematic samples outside the band in
+run C), and the miss is listed in `signoff/pending`. Its slope sigma of 2.68
+uV/K (1.5 %) would reach the reference's output multiplied by R2/R1 (near
+11) over a bracket near 1.2 V, which is about 25 ppm/C of untrimmed
+temperature coefficient per sigma. The reference therefore uses the
+W3p40L3p40 array, whose row is met with a slope sigma of 1.33 uV/K.
 
-The `pnp_slope` row holds the nominal slope at each corner. Over mismatch
-the slope of single W0p68L0p68 samples spreads past 187 uV/K (up to 190.3 in
-run B); no row holds that spread, and a design that needs the slope of one
-part within the row's band should use the W3p40L3p40 unit.
+The slope spreads because the kit's mismatch model varies each unit's
+saturation current, and with it the card's `xti`. A unit whose saturation
+current is off by a fraction d shifts dVBE by nf (kT/q) d, which is
+proportional to T, so the slope moves by nf (k/q) d. The `xti` part adds
+nf (k/q) d xti g, with g = 1.028 for the end points -40 and 125 C and the
+card's reference temperature of 30 C. With d = 1 % on Q1 alone the W0p68L0p68
+slope moved by 0.889 and 1.004 uV/K for the two parts, against 0.886 and
+1.002 by hand, and the W3p40L3p40 slope by 0.876 and 4.469 uV/K, against
+0.863 and 4.437 (run D). The card writes both parts with one parameter, but
+ngspice draws a parameter's `agauss` afresh wherever it is used, so in
+simulation the two vary independently (`tests/pnp_slope.test` shows this on
+two resistors). Summed in quadrature with the kit's per-unit sigma and
+sqrt(1 + 1/8), that gives 2.36 uV/K for W0p68L0p68 (xti 1.1, sigma 1.662 %)
+and 1.04 uV/K for W3p40L3p40 (xti 5.0, sigma 0.216 %), against 2.44 and 1.09
+uV/K over 300 samples (run C). The larger unit's smaller saturation-current
+sigma outweighs its larger `xti`.
 
-## ring_ptap and ring_ntap2: guard rings
+### Hand values
 
-A closed ring of tap diffusion with li and metal1 over the whole loop,
-contact rows of licon and mcon, around a given box. Kinds: `ptap` and
-`ntap` with one contact row, `ptap2` and `ntap2` with two; an ntap ring sits
-in its own nwell.
+`tests/pnp_slope.test` computes each of these and holds it to a simulation
+(run D), with a tolerance that refuses a factor of 2:
+
+| Figure | By hand | Simulated | Held to |
+|--------|---------|-----------|---------|
+| slope of a 1:8 array | (k/q) ln 8 = 179.2 uV/K | 183.94 uV/K | within 3 % |
+| dVBE at 27 C | (kT/q) ln 8 = 53.78 mV | 55.96 mV | within 5 % |
+| slope of a 1:7 array (one Q2 unit removed) | (k/q) ln 7 = 167.7 uV/K, 172.2 with the model's excess | 172.2 uV/K, which fails the row | within 1 % of the scaled hand value, and under 178 |
+| sigma of `dvbe_mv`, W0p68L0p68 | nf (kT/q) 0.01662 sqrt(1 + 1/8) = 0.469 mV | 0.412 mV (20 samples) | 0.7 to 1.4 times the hand value |
+| sigma of `dvbe_mv`, W3p40L3p40 | 0.059 mV | 0.065 mV (20 samples) | the same |
+| sigma of the slope | 2.36 and 1.04 uV/K | 2.37 and 1.17 uV/K (20 samples) | the same |
+
+The 1:7 slope comes from ngspice run directly on the schematic with one Q2
+unit deleted and the kit's library loaded once at tt. The same path repeats
+signoff's 1:8 slope within 0.05 %, which the test also checks. The per-unit
+saturation-current sigma is read from the kit's model files: 1.662 % for
+W0p68L0p68, and 0.13 of that for W3p40L3p40.
+
+The hand sigma of dVBE counts the saturation-current term alone. Over 300
+samples (run C) the simulated sigma is 0.514 mV for W0p68L0p68 and 0.078 mV
+for W3p40L3p40, so the model's other mismatch terms add about 0.21 and 0.05
+mV in quadrature. We have not split them further.
+
+### Why the slope sits above (k/q) ln 8
+
+The emission coefficient does not explain it alone. `tests/pnp_slope.test`
+runs the array on copies of the kit's model card, made at run time, with one
+term switched off at a time and then all of them (run D, slopes in uV/K):
+
+| Card | W0p68L0p68 | W3p40L3p40 |
+|------|-----------|-----------|
+| kit card, unchanged | 183.94 | 181.05 |
+| emission coefficient 1 with no temperature terms (card: nf 1.028 and 1.0009) | -2.17 | -0.43 |
+| reverse Early voltage removed (card: var 4.3 V on both) | -2.46 | -2.19 |
+| high-injection knee removed (card: ikf 33 uA and 386 uA) | -0.68 | -0.03 |
+| non-ideal base current removed (card: ise) | +1.19 | +0.97 |
+| all of these and the series resistances removed | 179.19 | 179.18 |
+
+With all of them off the card gives (k/q) ln 8 within 0.05 %, so these terms
+are the whole excess. They interact, so the single changes do not add up
+exactly. The reverse Early voltage is the largest part for both units. Q1
+runs about 50 mV higher in VBE than a Q2 unit, so the factor
+1 / (1 - VBE/var) takes more from its current. For W3p40L3p40 it is nearly
+all of the excess, and for W0p68L0p68 the emission coefficient adds as much
+again. The base current works the other way, because beta is lower at Q2's
+density and rises with temperature.
+
+## Guard rings
+
+A closed ring of tap diffusion with li and metal1 over the whole loop and
+contact rows of licon and mcon, around a given box. The kinds are `ptap` and
+`ntap` with one contact row, and `ptap2` and `ntap2` with two. An ntap ring
+sits in its own nwell, whose inner edge is the box, with the tap 0.18 um
+outside it.
+
+An opening narrower than the ring's layers allow would break their spacing
+across the hole, so `ring` refuses it with an error naming `box`, and a ring
+drawn for another primitive is refused in the same way. The limits follow
+from the kit's rules, kept in one table in `tcl/gossamer/rules.tcl`:
+
+| Kind | Smallest side | Other limits | Binding rule |
+|------|---------------|--------------|--------------|
+| ptap, ptap2 | 0.27 um | metal1 hole at least 0.14 um2 (a square of 0.375 um), and no side of exactly 0.625 um | difftap.3, m1.7, n/psdm.1 |
+| ntap, ntap2 | 1.27 um | none that binds | nwell.2a |
+
+A ptap side of 0.625 um leaves a p+ implant gap of 0.375 um. Magic's GDS
+output closes implant gaps up to 0.37 um and the kit's deck wants 0.38 um, so
+that single width fails. A scan of every opening on the 5 nm grid, up to 1.5
+um for ptap and 2.0 um for ntap, in both orientations and as squares, found
+no other failing width above these limits.
 
 | Case | Box | Port | Area (run A) |
 |------|-----|------|--------------|
-| ring_ptap  | 10 x 6 um | VSS (metal1) | 78.3 um2 |
-| ring_ntap2 | 8 x 8 um  | VDD (metal1) | 105.3 um2 |
+| ring_ptap        | 10 x 6 um      | VSS (metal1) | 78.3 um2 |
+| ring_ntap2       | 8 x 8 um       | VDD (metal1) | 105.3 um2 |
+| ring_ptap_min    | 0.27 x 2 um    | VSS (metal1) | 4.1 um2 |
+| ring_ptap2_min   | 2 x 0.27 um    | VSS (metal1) | 7.8 um2 |
+| ring_ptap_square | 0.375 x 0.375 um | VSS (metal1) | 2.1 um2 |
+| ring_ntap_min    | 1.27 x 3 um    | VDD (metal1) | 13.8 um2 |
+| ring_ntap2_min   | 1.27 x 1.27 um | VDD (metal1) | 12.5 um2 |
 
-Both are clean on the Magic and KLayout DRC decks (run A). Their LVS is
-open: signoff's lvs refuses a schematic that holds no device, and a ring alone
-has none (`signoff/pending`, rows starting 'tool:'). In its place
-`tests/ring.test` has Magic extract each ring and checks that it is one net on
-its port with no device; the check refuses a ring cut in two, a device in the
-extraction, a wrong port, a missing file and an unknown line. A ptap ring cut
-in two still extracts as one net, joined through the substrate, so this check
-cannot see that cut; the layout check of a later issue tests closure.
+Every case is clean on the Magic and KLayout DRC decks (run A), and
+`tests/params.test` refuses each limit 5 nm under it. Their LVS is open,
+because signoff's lvs refuses a schematic that holds no device and a ring
+alone has none (`signoff/pending`, a row starting 'tool:'). In its place
+`tests/ring.test` has Magic extract each ring case and checks that it is one
+net on its port with no device. The check refuses a ring cut in two, a device
+in the extraction, a wrong port, a missing file and an unknown line. A ptap
+ring cut in two still extracts as one net, joined through the substrate, so
+this check cannot see that cut. The layout check of a later issue tests
+closure.
+
+## Views and extraction
+
+The LEF outline of every cell is the bounding box of its GDS, implants
+included, so that a placer abutting cells by their LEF cannot overlap
+implants. Magic paints no implant layer, so each primitive sets the
+outline from its drawing and the ring's implant. `tests/lef.test` holds every
+built and committed LEF to the GDS box, and `make lef` rewrites the committed
+views after a deliberate layout change.
+
+Magic's `extract all` writes a `.ext` beside every subcell's `.mag`, the
+kit's cells under `$PDK_ROOT` included. Every extraction that the tests run
+therefore works on a flattened copy of the cell inside `build/`
+(`gossamer::extract_flat`). `tests/extract.test` extracts the PNP array and
+fails if any file under `$PDK_ROOT` is new or changed, and `tests/all.tcl`
+compares the whole kit before and after the suite.
