@@ -91,7 +91,7 @@ band as the nominal slope. The W0p68L0p68 array misses it (one sample at
 190.28 uV/K extracted, and 34 of 300 schematic samples outside the band in
 run C), and the miss is listed in `signoff/pending`. Its slope sigma of 2.68
 uV/K (1.5 %) would reach the reference's output multiplied by R2/R1 (near
-11) over a bracket near 1.2 V, which is about 25 ppm/C of untrimmed
+11 in the plan) over a bracket near 1.2 V, which is about 25 ppm/C of untrimmed
 temperature coefficient per sigma. The reference therefore uses the
 W3p40L3p40 array, whose row is met with a slope sigma of 1.33 uV/K.
 
@@ -121,7 +121,7 @@ sigma outweighs its larger `xti`.
 |--------|---------|-----------|---------|
 | slope of a 1:8 array | (k/q) ln 8 = 179.2 uV/K | 183.94 uV/K | within 3 % |
 | dVBE at 27 C | (kT/q) ln 8 = 53.78 mV | 55.96 mV | within 5 % |
-| slope of a 1:7 array (one Q2 unit removed) | (k/q) ln 7 = 167.7 uV/K, 172.2 with the model's excess | 172.2 uV/K, which fails the row | within 1 % of the scaled hand value, and under 178 |
+| slope of a 1:7 array (one Q2 unit removed) | (k/q) ln 7 = 167.7 uV/K, or 172.1 scaled by the model's 183.94 / 179.19 | 172.2 uV/K, which fails the row | within 1 % of the scaled hand value, and under 178 |
 | sigma of `dvbe_mv`, W0p68L0p68 | nf (kT/q) 0.01662 sqrt(1 + 1/8) = 0.469 mV | 0.412 mV (20 samples) | 0.7 to 1.4 times the hand value |
 | sigma of `dvbe_mv`, W3p40L3p40 | 0.059 mV | 0.065 mV (20 samples) | the same |
 | sigma of the slope | 2.36 and 1.04 uV/K | 2.37 and 1.17 uV/K (20 samples) | the same |
@@ -156,10 +156,10 @@ With all of them off the card gives (k/q) ln 8 within 0.05 %, so these terms
 are the whole excess. They interact, so the single changes do not add up
 exactly. The reverse Early voltage is the largest part for both units. Q1
 runs about 50 mV higher in VBE than a Q2 unit, so the factor
-1 / (1 - VBE/var) takes more from its current. For W3p40L3p40 it is nearly
-all of the excess, and for W0p68L0p68 the emission coefficient adds as much
-again. The base current works the other way, because beta is lower at Q2's
-density and rises with temperature.
+1 / (1 - VBE/var) takes more from its current. For W3p40L3p40 it alone is
+more than the whole excess, and for W0p68L0p68 the emission coefficient adds
+about as much again. The base current works the other way, because beta is
+lower at Q2's density and rises with temperature.
 
 ## Guard rings
 
@@ -181,9 +181,11 @@ from the kit's rules, kept in one table in `tcl/gossamer/rules.tcl`:
 
 A ptap side of 0.625 um leaves a p+ implant gap of 0.375 um. Magic's GDS
 output closes implant gaps up to 0.37 um and the kit's deck wants 0.38 um, so
-that single width fails. A scan of every opening on the 5 nm grid, up to 1.5
-um for ptap and 2.0 um for ntap, in both orientations and as squares, found
-no other failing width above these limits.
+that single width fails. A one-off scan found no other failing width above
+these limits. It judged every opening on the 5 nm grid, up to 1.5 um for ptap
+and 2.0 um for ntap, in both orientations and as squares, with temporary
+cases run through `signoff run --only drc` in a scratch clone that was not
+kept.
 
 | Case | Box | Port | Area (run A) |
 |------|-----|------|--------------|
