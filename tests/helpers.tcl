@@ -2,7 +2,7 @@
 
 # Draws one case through tcl/build.tcl into its own folder; returns {status output}
 proc draw_case {path folder} {
-    set magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set magicrc [gossamer::magic_rcfile]
     file delete -force $folder
     set status [catch {
         exec env GOSSAMER_CASE=$path GOSSAMER_BUILD=$folder \

@@ -12,25 +12,63 @@ proc thermal_mv {celsius} {
     return [expr {$::boltzmann * ($celsius + 273.15) / $::charge * 1e3}]
 }
 
+# end-point slope of T ln(T / Tref) over -40 to 125 C, with the cards' tref of 30 C
+proc end_point_g {} {
+    set tref 303.15
+    return [expr {(398.15 * log(398.15 / $tref) - 233.15 * log(233.15 / $tref)) / 165.0}]
+}
+
+proc read_text {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Writes a deck into its own folder under the test folder, runs ngspice on
+# it with one thread, and returns what ngspice printed.
+proc run_ngspice {name deck} {
+    set run [file join $::folder $name]
+    file mkdir $run
+    set handle [open [file join $run .spiceinit] w]
+    puts $handle "set num_threads=1\nset ngbehavior=hsa"
+    close $handle
+    set handle [open [file join $run run.sp] w]
+    puts $handle $deck
+    close $handle
+    set here [pwd]
+    cd $run
+    set status [catch {exec ngspice -b run.sp 2>@1} output]
+    cd $here
+    if {$status} {
+        error "ngspice failed on $name: $output"
+    }
+    return $output
+}
+
+# the kit's subcircuit of a pnp_05v5 unit, from .subckt to its .ends line
+proc kit_card {device} {
+    set cards [read_text [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous models_bjt.spice]]
+    set kit sky130_fd_pr__pnp_05v5_$device
+    if {![regexp -indices "\\.subckt\\s+$kit\\s" $cards place]} {
+        error "no subcircuit $kit in models_bjt.spice"
+    }
+    set end [string first ".ends $kit" $cards [lindex $place 0]]
+    if {$end < 0} {
+        error "the subcircuit $kit in models_bjt.spice has no end"
+    }
+    return [string range $cards [lindex $place 0] [expr {$end + [string length ".ends $kit"] - 1}]]
+}
+
 # Per-unit sigma of the saturation current in the kit's mismatch model: the
 # W0p68L0p68 switch value, scaled where the device's card scales it.
 proc kit_is_mismatch {device} {
-    set folder [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous]
-    set handle [open [file join $folder models_global.spice]]
-    set global [read $handle]
-    close $handle
+    set global [read_text [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous models_global.spice]]
     set switch sw_mm_sky130_fd_pr__pnp_05v5_W0p68L0p68_is
     if {![regexp "\\m$switch = (\\S+)" $global -> sigma] || ![string is double -strict $sigma]} {
         error "kit_is_mismatch: no value of $switch in models_global.spice"
     }
-    set handle [open [file join $folder models_bjt.spice]]
-    set cards [read $handle]
-    close $handle
-    if {![regexp -indices "\\.subckt\\s+sky130_fd_pr__pnp_05v5_$device\\s" $cards place]} {
-        error "kit_is_mismatch: no subcircuit for pnp_05v5_$device in models_bjt.spice"
-    }
-    set start [lindex $place 0]
-    set card [string range $cards $start [expr {[string first ".ends" $cards $start] - 1}]]
+    set card [kit_card $device]
     if {![regexp {mm_is = \{(?:([0-9.]+)\*)?sw_mm_sky130_fd_pr__pnp_05v5_W0p68L0p68_is\*} $card -> scale]} {
         error "kit_is_mismatch: the card of pnp_05v5_$device has no saturation-current mismatch line"
     }
@@ -75,33 +113,14 @@ proc direct_dvbe {name netlist} {
     if {[dict exists $::direct_figures $name]} {
         return [dict get $::direct_figures $name]
     }
-    set run [file join $::folder $name]
-    file mkdir $run
-    set handle [open [file join $run .spiceinit] w]
-    puts $handle "set num_threads=1\nset ngbehavior=hsa"
-    close $handle
-    set handle [open [file join $run cells.spice] w]
-    puts -nonewline $handle $netlist
-    close $handle
-    set handle [open benches/prims/pnp_dvbe.sp]
-    set bench [read $handle]
-    close $handle
+    set bench [read_text benches/prims/pnp_dvbe.sp]
     set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
     set control [file normalize benches/prims/pnp_dvbe.control]
     set lines [split $bench "\n"]
     set deck [lindex $lines 0]
-    append deck "\n.lib $library tt\n.temp 27\n.param vdd=1.8\n.include cells.spice\n"
+    append deck "\n.lib $library tt\n.temp 27\n.param vdd=1.8\n$netlist\n"
     append deck [string map [list ".include pnp_dvbe.control" ".include $control"] [join [lrange $lines 1 end] "\n"]]
-    set handle [open [file join $run run.sp] w]
-    puts $handle $deck
-    close $handle
-    set here [pwd]
-    cd $run
-    set status [catch {exec ngspice -b run.sp 2>@1} output]
-    cd $here
-    if {$status} {
-        error "ngspice failed on $name: $output"
-    }
+    set output [run_ngspice $name $deck]
     foreach figure {dvbe_mv slope_uv_per_k} {
         if {![regexp "\\m$figure = (\[0-9.eE+-\]+)" $output -> value]} {
             error "no $figure in the ngspice output of $name: $output"
@@ -112,13 +131,6 @@ proc direct_dvbe {name netlist} {
     return $figures
 }
 set direct_figures [dict create]
-
-proc read_text {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
 
 test slope-hand-1 {(k/q) ln 8 is 179.2 uV/K} -body {
     format %.1f [slope_uv_per_k 8]
@@ -183,10 +195,7 @@ proc hand_dvbe_sigma_mv {device nf} {
 # nf (k/q) sigma_is xti g, where g = 1.028 is the end-point slope of
 # T ln(T / Tref) over -40 to 125 C with the card's tref of 30 C.
 proc hand_slope_sigma {device xti nf} {
-    set tref 303.15
-    set cold [expr {233.15 * log(233.15 / $tref)}]
-    set hot [expr {398.15 * log(398.15 / $tref)}]
-    set g [expr {($hot - $cold) / 165.0}]
+    set g [end_point_g]
     return [expr {$nf * $::boltzmann / $::charge * 1e6 * [kit_is_mismatch $device] \
         * sqrt(1 + ($xti * $g) ** 2) * sqrt(1 + 1.0 / 8)}]
 }
@@ -201,7 +210,7 @@ test slope-kit-2 {and 0.13 of that for W3p40L3p40} -body {
 
 test slope-kit-3 {a device with no card is an error} -body {
     kit_is_mismatch W1p00L1p00
-} -returnCodes error -result {kit_is_mismatch: no subcircuit for pnp_05v5_W1p00L1p00 in models_bjt.spice}
+} -returnCodes error -result {no subcircuit sky130_fd_pr__pnp_05v5_W1p00L1p00 in models_bjt.spice}
 
 test slope-hand-5 {the hand sigma of dVBE for W0p68L0p68 is 0.469 mV} -body {
     format %.3f [hand_dvbe_sigma_mv W0p68L0p68 1.028]
@@ -213,13 +222,7 @@ test slope-hand-6 {the hand sigma of the slope for W0p68L0p68 is 2.36 uV/K} -bod
 
 # the independence that hand_slope_sigma assumes, on two resistors sharing one parameter
 test slope-agauss-1 {ngspice draws a parameter's agauss afresh at each use} -body {
-    set run [file join $::folder agauss]
-    file mkdir $run
-    set handle [open [file join $run .spiceinit] w]
-    puts $handle "set num_threads=1\nset ngbehavior=hsa"
-    close $handle
-    set handle [open [file join $run run.sp] w]
-    puts $handle "agauss: one parameter used by two resistors
+    set output [run_ngspice agauss "agauss: one parameter used by two resistors
 .option seed=1
 .subckt pair a b
 .param mm = {agauss(0, 1, 1)}
@@ -233,13 +236,8 @@ I2 0 b 1m
 op
 print v(a) v(b)
 .endc
-.end"
-    close $handle
-    set here [pwd]
-    cd $run
-    set status [catch {exec ngspice -b run.sp 2>@1} output]
-    cd $here
-    if {$status || ![regexp {v\(a\) = (\S+)} $output -> first] || ![regexp {v\(b\) = (\S+)} $output -> second]} {
+.end"]
+    if {![regexp {v\(a\) = (\S+)} $output -> first] || ![regexp {v\(b\) = (\S+)} $output -> second]} {
         error "the agauss deck did not run: $output"
     }
     expr {abs($first - $second) > 1e-6 ? "independent" : "shared"}
@@ -282,16 +280,8 @@ test slope-figure-2 {a mismatch line with a garbled sigma is an error} -body {
 # slope's excess over (k/q) ln 8 comes from.  Each copy is made at run time
 # from the kit's file; nothing of the card is kept in the project.
 proc card_copy {device name edits} {
-    set cards [read_text [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous models_bjt.spice]]
     set kit sky130_fd_pr__pnp_05v5_$device
-    if {![regexp -indices "\\.subckt\\s+$kit\\s" $cards place]} {
-        error "card_copy: no subcircuit $kit in models_bjt.spice"
-    }
-    set end [string first ".ends $kit" $cards [lindex $place 0]]
-    if {$end < 0} {
-        error "card_copy: the subcircuit $kit has no end"
-    }
-    set card [string range $cards [lindex $place 0] [expr {$end + [string length ".ends $kit"] - 1}]]
+    set card [kit_card $device]
     set card [regsub "^(\\.subckt\\s+)$kit" $card "\\1$name"]
     set card [regsub "\\.ends $kit\$" $card ".ends $name"]
     dict for {parameter value} $edits {
@@ -318,11 +308,6 @@ proc array_with {device cell q1 q2} {
 # returns the end-point slope of each from -40 to 125 C by name.  Variants
 # is a dict of name -> {cards q1 q2}.
 proc probe_slopes {device variants} {
-    set run [file join $::folder probe_$device]
-    file mkdir $run
-    set handle [open [file join $run .spiceinit] w]
-    puts $handle "set num_threads=1\nset ngbehavior=hsa"
-    close $handle
     set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
     set deck "probe_$device: dVBE slope of the 1:8 array on copies of the model card\n.lib $library tt\n.temp 27\n"
     set control ".control\ndc temp -40 125 5\nlet last = length(v(ea_[lindex [dict keys $variants] 0])) - 1\n"
@@ -333,16 +318,7 @@ proc probe_slopes {device variants} {
         append control "let slope_$name = (v(ea_$name)\[last\] - v(eb_$name)\[last\] - v(ea_$name)\[0\] + v(eb_$name)\[0\]) / 165 * 1e6\nprint slope_$name\n"
     }
     append deck $control ".endc\n.end\n"
-    set handle [open [file join $run run.sp] w]
-    puts $handle $deck
-    close $handle
-    set here [pwd]
-    cd $run
-    set status [catch {exec ngspice -b run.sp 2>@1} output]
-    cd $here
-    if {$status} {
-        error "ngspice failed on probe_$device: $output"
-    }
+    set output [run_ngspice probe_$device $deck]
     set slopes [dict create]
     foreach name [dict keys $variants] {
         if {![regexp "\\mslope_$name = (\[0-9.eE+-\]+)" $output -> value]} {
@@ -362,8 +338,7 @@ set terms {
     ise   {ise 0}
 }
 set all_off [concat {*}[dict values $terms] {rb 0 rbm 0 re 0 rc 0}]
-set tref 303.15
-set g [expr {(398.15 * log(398.15 / $tref) - 233.15 * log(233.15 / $tref)) / 165.0}]
+set g [end_point_g]
 
 foreach {device xti nf} {W0p68L0p68 1.1 1.028 W3p40L3p40 5.0 1.0009} {
     set kit sky130_fd_pr__pnp_05v5_$device
@@ -415,7 +390,7 @@ test slope-card-edit-1 {an edit of a parameter the card does not have is an erro
 
 test slope-card-edit-2 {a device with no card is an error} -body {
     card_copy W1p00L1p00 probe {}
-} -returnCodes error -result {card_copy: no subcircuit sky130_fd_pr__pnp_05v5_W1p00L1p00 in models_bjt.spice}
+} -returnCodes error -result {no subcircuit sky130_fd_pr__pnp_05v5_W1p00L1p00 in models_bjt.spice}
 
 test slope-direct-garbled {a netlist ngspice cannot run is an error, not a figure} -body {
     direct_dvbe garbled ".subckt pnp_array EA EB VSS\nXA_0 VSS VSS EA nokit_pnp\n.ends\n"
