@@ -291,9 +291,12 @@ review gave no severities, so the ratings of 8.1 to 8.4 are our own.
        it is given, LVS passes and the mismatch models hold no gradient, so no
        row would show the error.
      - moderate
-     - Planned. ``mirror`` accepts a self-cascode unit for each letter, the
-       five sources are declared as one group, and the block lists the groups
-       that the check must find.
+     - Partly built. ``mirror`` takes a drain and a gate port per letter and
+       groups of letters on one gate net, so one common-centroid group holds
+       devices on two gate nets (case ``mirror_two_gates``, three letters on
+       ``GA`` and two on a diode's drain). Still planned: a self-cascode unit
+       for each letter, the five sources declared as one group, and the
+       block's list of the groups that the check must find.
      - Not built yet: the layout check (``gossamer::check``) and its tcltest
        cases, and the block's list of groups, which comes with the nanoref
        layout and its faults in ``signoff/nanoref.toml``.

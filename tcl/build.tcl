@@ -14,7 +14,7 @@ proc build_case {path folder} {
         }
     }
     set primitive [dict get $case primitive]
-    if {$primitive ni {ring pnp_array}} {
+    if {$primitive ni {ring pnp_array mirror}} {
         error "$path: there is no primitive '$primitive'"
     }
     set drawn [gossamer::$primitive $cell [dict get $case params]]
@@ -25,8 +25,15 @@ proc build_case {path folder} {
     foreach sub {mag gds lef} {
         file mkdir [file join $folder $sub]
     }
-    select top cell
     cd [file join $folder mag]
+    foreach group [dict get $drawn groups] {
+        if {[dict exists $group unitcell]} {
+            load [dict get $group unitcell]
+            save [dict get $group unitcell]
+        }
+    }
+    load $cell
+    select top cell
     save $cell
     cd [file join $folder gds]
     gds write $cell

@@ -4,25 +4,6 @@ package require gossamer
 
 source [file join [file dirname [info script]] helpers.tcl]
 
-# port labels and instance names read back from a written .mag
-proc mag_contents {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    set labels {}
-    set instances {}
-    set lines [split $text "\n"]
-    foreach line $lines next [lrange $lines 1 end] {
-        if {[regexp {^[rf]label (\S+) .* (\S+)$} $line -> layer name] && [string match "port *" $next]} {
-            lappend labels $name $layer
-        }
-        if {[regexp {^use (\S+)\s+(\S+)} $line -> cell name]} {
-            lappend instances $name
-        }
-    }
-    return [dict create labels $labels instances $instances]
-}
-
 set folder [file join [tcltest::temporaryDirectory] draw]
 
 foreach {case ports} {
@@ -82,7 +63,8 @@ proc unexpected_cells {path allowed} {
     return [lsort $found]
 }
 
-# the kit cells that a drawn case may instance, from the groups it declared
+# the cells that a drawn case may instance, from the groups it declared: a
+# PNP unit's kit cell, or a MOS unit cell of its own written beside it
 proc allowed_cells {drawn_path} {
     set handle [open $drawn_path]
     set drawn [read $handle]
@@ -93,6 +75,13 @@ proc allowed_cells {drawn_path} {
         if {[dict exists $gossamer::pnp_units $device]} {
             lappend allowed [dict get $gossamer::pnp_units $device kitcell]
         }
+        if {[dict exists $group unitcell]} {
+            set unit [dict get $group unitcell]
+            if {![file exists [file join [file dirname $drawn_path] $unit.mag]]} {
+                error "$drawn_path: the unit cell $unit was not written beside the layout"
+            }
+            lappend allowed $unit
+        }
     }
     return $allowed
 }
@@ -100,7 +89,7 @@ proc allowed_cells {drawn_path} {
 foreach path [lsort [glob tests/cases/*.dict]] {
     set case [file rootname [file tail $path]]
     set run [file join $folder kitcells $case]
-    test draw-kitcell-$case "$case instances no kit cell but its PNP unit's" -body {
+    test draw-kitcell-$case "$case instances only its own unit cell or its PNP unit's kit cell" -body {
         lassign [draw_case $path $run] status output
         if {$status} { error $output }
         unexpected_cells $run/mag/$case.mag [allowed_cells $run/mag/$case.drawn]

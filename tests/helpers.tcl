@@ -1,4 +1,4 @@
-# Procedures shared by the test files that run Magic
+# Procedures shared by the test files that run Magic, ngspice or signoff
 
 # Draws one case through tcl/build.tcl into its own folder; returns {status output}
 proc draw_case {path folder} {
@@ -16,4 +16,107 @@ proc draw_case {path folder} {
 # returns the .ext file's path.
 proc extract_cell {folder cell {cuts {}}} {
     return [gossamer::extract_flat [file join $folder $cell.mag] $folder $cuts]
+}
+
+# port labels and instance names read back from a written .mag
+proc mag_contents {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set labels {}
+    set instances {}
+    set lines [split $text "\n"]
+    foreach line $lines next [lrange $lines 1 end] {
+        if {[regexp {^[rf]label (\S+) .* (\S+)$} $line -> layer name] && [string match "port *" $next]} {
+            lappend labels $name $layer
+        }
+        if {[regexp {^use (\S+)\s+(\S+)} $line -> cell name]} {
+            lappend instances $name
+        }
+    }
+    return [dict create labels $labels instances $instances]
+}
+
+proc read_text {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Runs decks side by side, each in its own folder under the given folder
+# with one thread, and returns what ngspice printed for each.  Decks and the
+# result are dicts by name.
+proc run_ngspice_all {folder decks} {
+    set here [pwd]
+    set channels [dict create]
+    try {
+        dict for {name deck} $decks {
+            set run [file join $folder $name]
+            file mkdir $run
+            set handle [open [file join $run .spiceinit] w]
+            puts $handle "set num_threads=1\nset ngbehavior=hsa"
+            close $handle
+            set handle [open [file join $run run.sp] w]
+            puts $handle $deck
+            close $handle
+            cd $run
+            dict set channels $name [open "|ngspice -b run.sp 2>@1"]
+            cd $here
+        }
+    } finally {
+        cd $here
+    }
+    set outputs [dict create]
+    set failed {}
+    dict for {name channel} $channels {
+        set output [read $channel]
+        if {[catch {close $channel}] && $failed eq ""} {
+            set failed "ngspice failed on $name: $output"
+        }
+        dict set outputs $name $output
+    }
+    if {$failed ne ""} {
+        error $failed
+    }
+    return $outputs
+}
+
+proc run_ngspice {folder name deck} {
+    return [dict get [run_ngspice_all $folder [dict create $name $deck]] $name]
+}
+
+# Runs a bench with signoff on the schematic at tt, returns its output, and
+# keeps it for the tests after.  With mismatch samples a row may miss, which
+# makes signoff exit 1, so that status is taken; the figures are still read.
+proc bench_output {bench samples} {
+    if {[dict exists $::bench_outputs $bench,$samples]} {
+        return [dict get $::bench_outputs $bench,$samples]
+    }
+    set status [catch {exec signoff sim signoff/prims.toml $bench --corner tt --schematic --samples $samples 2>@1} output options]
+    if {$status && !($samples > 0 && [lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"
+            && [lindex [dict get $options -errorcode] 2] == 1)} {
+        error "signoff sim $bench failed: $output"
+    }
+    dict set ::bench_outputs $bench,$samples $output
+    return $output
+}
+
+# Each test file sources this one, so the outputs already kept stay.
+if {![info exists ::bench_outputs]} {
+    set ::bench_outputs [dict create]
+}
+
+proc nominal_figure {output bench name} {
+    if {![regexp "$bench tt: \[^\\n\]*\\m$name=(\[0-9.eE+-\]+)" $output -> value]} {
+        error "no $name in the output of $bench: $output"
+    }
+    return $value
+}
+
+proc sigma_figure {output bench name} {
+    if {![regexp "$bench tt mismatch: \[^\\n\]*\\m$name=\[^(\]*\\(sigma (\[0-9.eE+-\]+)\\)" $output -> value]} {
+        error "no mismatch sigma of $name in the output of $bench: $output"
+    }
+    return $value
 }

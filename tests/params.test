@@ -94,8 +94,48 @@ test params-pattern-1 {the PNP array refuses a pattern with no dummy border, nam
 } -returnCodes error -match glob -result {*key 'pattern': pattern row 1 'BBB' is on the border*}
 
 test params-pattern-2 {the PNP array refuses three letters in one column} -body {
-    gossamer::pnp_array unused {pattern {DDDDD DABCD DCBAD DBCAD DDDDD}}
+    gossamer::pnp_array unused {pattern {DDDDD DABCD DBCAD DCABD DDDDD}}
 } -returnCodes error -match glob -result {*pattern column 2 holds A, B, C*}
+
+test params-pattern-3 {the PNP array refuses an off-centre single unit, naming the key} -body {
+    gossamer::pnp_array unused {pattern {DDDDD DABBD DBBBD DBBBD DDDDD}}
+} -returnCodes error -result {pnp_array: key 'pattern': pattern letters do not share one centroid: A at column 1, row 1, B at column 2.12, row 2.12}
+
+test params-pattern-4 {the PNP array refuses a 1:7 core with a dummy beside the single unit} -body {
+    gossamer::pnp_array unused {pattern {DDDDD DBBBD DBADD DBBBD DDDDD}}
+} -returnCodes error -match glob -result {pnp_array: key 'pattern': pattern letters do not share one centroid: *}
+
+test params-pattern-5 {a centroid off in x alone is refused} -body {
+    gossamer::pattern::parse {ABBA ABAB}
+} -returnCodes error -result {pattern letters do not share one centroid: A at column 1.25, row 0.5, B at column 1.75, row 0.5}
+
+test params-pattern-6 {a centroid off in y alone is refused} -body {
+    gossamer::pattern::parse {ABA BAB}
+} -returnCodes error -result {pattern letters do not share one centroid: A at column 1, row 0.333, B at column 1, row 0.667}
+
+test params-pattern-7 {letters compared in either order give the same refusal} -body {
+    list [catch {gossamer::pattern::parse {DABBD DBAAD DBBAD}}] [catch {gossamer::pattern::parse {DBAAD DABBD DABBD}}]
+} -result {1 1}
+
+test params-pattern-8 {a 2:1 common-centroid pattern with unequal counts is taken} -body {
+    dict get [gossamer::pattern::parse {BAB BAB}] counts
+} -result {B 4 A 2}
+
+test params-device-4 {a device name with a leading dash is refused, naming the key} -body {
+    gossamer::pnp_array unused {device -nocomplain}
+} -returnCodes error -result {pnp_array: key 'device': '-nocomplain' is not a plain device name (letters, digits and underscores)}
+
+test params-device-5 {a device name with glob characters is refused, naming the key} -body {
+    gossamer::check_params mirror {device sky130_fd_pr__nfet_* w 1 l 1} $mos_rules
+} -returnCodes error -match glob -result {mirror: key 'device': 'sky130_fd_pr__nfet_\*' is not a plain device name*}
+
+test params-device-6 {a device name with braces is refused, naming the key} -body {
+    gossamer::check_params mirror {device {sky130_fd_pr__{nfet,pfet}_01v8} w 1 l 1} $mos_rules
+} -returnCodes error -match glob -result {mirror: key 'device': * is not a plain device name*}
+
+test params-device-7 {a device name with a bracket is refused, naming the key} -body {
+    gossamer::check_params mirror {device {sky130_fd_pr__nfet_01v[8]} w 1 l 1} $mos_rules
+} -returnCodes error -match glob -result {mirror: key 'device': * is not a plain device name*}
 
 test params-pnp-1 {the PNP array refuses a MOS device} -body {
     gossamer::pnp_array unused {device sky130_fd_pr__nfet_01v8}

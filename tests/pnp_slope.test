@@ -1,5 +1,7 @@
 # dVBE of the 1:8 arrays: hand values against the benches on the schematic
 
+source [file join [file dirname [info script]] helpers.tcl]
+
 set folder [file join [tcltest::temporaryDirectory] pnp_slope]
 set boltzmann 1.380649e-23
 set charge 1.602176634e-19
@@ -16,34 +18,6 @@ proc thermal_mv {celsius} {
 proc end_point_g {} {
     set tref 303.15
     return [expr {(398.15 * log(398.15 / $tref) - 233.15 * log(233.15 / $tref)) / 165.0}]
-}
-
-proc read_text {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-# Writes a deck into its own folder under the test folder, runs ngspice on
-# it with one thread, and returns what ngspice printed.
-proc run_ngspice {name deck} {
-    set run [file join $::folder $name]
-    file mkdir $run
-    set handle [open [file join $run .spiceinit] w]
-    puts $handle "set num_threads=1\nset ngbehavior=hsa"
-    close $handle
-    set handle [open [file join $run run.sp] w]
-    puts $handle $deck
-    close $handle
-    set here [pwd]
-    cd $run
-    set status [catch {exec ngspice -b run.sp 2>@1} output]
-    cd $here
-    if {$status} {
-        error "ngspice failed on $name: $output"
-    }
-    return $output
 }
 
 # the kit's subcircuit of a pnp_05v5 unit, from .subckt to its .ends line
@@ -75,38 +49,6 @@ proc kit_is_mismatch {device} {
     return [expr {($scale eq "" ? 1.0 : $scale) * $sigma}]
 }
 
-# Runs a bench with signoff on the schematic at tt, returns its output, and
-# keeps it for the tests after.  With mismatch samples a row may miss
-# (pnp_slope_mismatch does), which makes signoff exit 1, so that status is
-# taken; the figures are still read.
-proc bench_output {bench samples} {
-    if {[dict exists $::bench_outputs $bench,$samples]} {
-        return [dict get $::bench_outputs $bench,$samples]
-    }
-    set status [catch {exec signoff sim signoff/prims.toml $bench --corner tt --schematic --samples $samples 2>@1} output options]
-    if {$status && !($samples > 0 && [lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"
-            && [lindex [dict get $options -errorcode] 2] == 1)} {
-        error "signoff sim $bench failed: $output"
-    }
-    dict set ::bench_outputs $bench,$samples $output
-    return $output
-}
-set bench_outputs [dict create]
-
-proc nominal_figure {output bench name} {
-    if {![regexp "$bench tt: \[^\\n\]*\\m$name=(\[0-9.eE+-\]+)" $output -> value]} {
-        error "no $name in the output of $bench: $output"
-    }
-    return $value
-}
-
-proc sigma_figure {output bench name} {
-    if {![regexp "$bench tt mismatch: \[^\\n\]*\\m$name=\[^(\]*\\(sigma (\[0-9.eE+-\]+)\\)" $output -> value]} {
-        error "no mismatch sigma of $name in the output of $bench: $output"
-    }
-    return $value
-}
-
 # Runs the pnp_dvbe bench on a netlist with ngspice at tt, 27 C, with one
 # load of the kit's library, and returns {dvbe_mv slope_uv_per_k}.
 proc direct_dvbe {name netlist} {
@@ -120,7 +62,7 @@ proc direct_dvbe {name netlist} {
     set deck [lindex $lines 0]
     append deck "\n.lib $library tt\n.temp 27\n.param vdd=1.8\n$netlist\n"
     append deck [string map [list ".include pnp_dvbe.control" ".include $control"] [join [lrange $lines 1 end] "\n"]]
-    set output [run_ngspice $name $deck]
+    set output [run_ngspice $::folder $name $deck]
     foreach figure {dvbe_mv slope_uv_per_k} {
         if {![regexp "\\m$figure = (\[0-9.eE+-\]+)" $output -> value]} {
             error "no $figure in the ngspice output of $name: $output"
@@ -222,7 +164,7 @@ test slope-hand-6 {the hand sigma of the slope for W0p68L0p68 is 2.36 uV/K} -bod
 
 # the independence that hand_slope_sigma assumes, on two resistors sharing one parameter
 test slope-agauss-1 {ngspice draws a parameter's agauss afresh at each use} -body {
-    set output [run_ngspice agauss "agauss: one parameter used by two resistors
+    set output [run_ngspice $::folder agauss "agauss: one parameter used by two resistors
 .option seed=1
 .subckt pair a b
 .param mm = {agauss(0, 1, 1)}
@@ -318,7 +260,7 @@ proc probe_slopes {device variants} {
         append control "let slope_$name = (v(ea_$name)\[last\] - v(eb_$name)\[last\] - v(ea_$name)\[0\] + v(eb_$name)\[0\]) / 165 * 1e6\nprint slope_$name\n"
     }
     append deck $control ".endc\n.end\n"
-    set output [run_ngspice probe_$device $deck]
+    set output [run_ngspice $::folder probe_$device $deck]
     set slopes [dict create]
     foreach name [dict keys $variants] {
         if {![regexp "\\mslope_$name = (\[0-9.eE+-\]+)" $output -> value]} {

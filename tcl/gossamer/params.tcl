@@ -61,7 +61,8 @@ proc gossamer::size_value {primitive key value} {
 
 # Checks a primitive's dict against its rules and returns it with defaults
 # filled in.  Rules is a dict of key -> {required 0|1 default V kind K ...};
-# kinds are device, size, count, pattern, ring and box.
+# kinds are device, size, count, pattern, ring, box, and free for a value
+# that the primitive checks itself.
 proc gossamer::check_params {primitive given rules} {
     variable devices
     variable rings
@@ -91,6 +92,9 @@ proc gossamer::check_params {primitive given rules} {
             continue
         }
         set device [dict get $params $key]
+        if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $device]} {
+            error "$primitive: key '$key': '$device' is not a plain device name (letters, digits and underscores)"
+        }
         if {![dict exists $devices $device]} {
             if {![kit_has $device]} {
                 error "$primitive: key '$key': '$device' is not a device of the sky130A kit"
@@ -109,7 +113,7 @@ proc gossamer::check_params {primitive given rules} {
     dict for {key rule} $rules {
         set value [dict get $params $key]
         switch -- [dict get $rule kind] {
-            device {}
+            device - free {}
             size {
                 size_value $primitive $key $value
                 set limits [dict get $devices [dict get $params device]]
@@ -127,7 +131,8 @@ proc gossamer::check_params {primitive given rules} {
                 }
             }
             pattern {
-                if {[catch {pattern::parse $value [dict get $rule border]} message]} {
+                set ends [expr {[dict exists $rule ends] ? [dict get $rule ends] : 0}]
+                if {[catch {pattern::parse $value [dict get $rule border] $ends} message]} {
                     error "$primitive: key '$key': $message"
                 }
             }

@@ -6,8 +6,10 @@ namespace eval gossamer::pattern {
 
 # Parses a pattern such as "DDDDD DBBBD DBABD DBBBD DDDDD".  Positions are
 # {column row} with column 0 on the left and row 0 the first (top) word.
-# With border set, every unit on the outside of the array must be a dummy.
-proc gossamer::pattern::parse {text {border 0}} {
+# With border set, every unit on the outside of the array must be a dummy;
+# with ends set, every row must start and end with one.  In a pattern of two
+# or more rows every letter must have the same centroid.
+proc gossamer::pattern::parse {text {border 0} {ends 0}} {
     set rows [regexp -all -inline {\S+} $text]
     if {[llength $rows] == 0} {
         error "pattern is empty"
@@ -32,6 +34,8 @@ proc gossamer::pattern::parse {text {border 0}} {
             if {$outside && ![regexp {^D+$} $row]} {
                 error "pattern row [expr {$number + 1}] '$row' is on the border and must be all dummies"
             }
+        }
+        if {$border || $ends} {
             if {[string index $row 0] ne "D" || [string index $row end] ne "D"} {
                 error "pattern row [expr {$number + 1}] '$row' must start and end with a dummy"
             }
@@ -58,11 +62,12 @@ proc gossamer::pattern::parse {text {border 0}} {
     }
 
     set counts [dict create]
+    set sums [dict create]
     set centroids [dict create]
     foreach letter [dict keys $units] {
         set places [dict get $units $letter]
-        set sumx 0.0
-        set sumy 0.0
+        set sumx 0
+        set sumy 0
         foreach place $places {
             lassign $place x y
             set sumx [expr {$sumx + $x}]
@@ -70,8 +75,28 @@ proc gossamer::pattern::parse {text {border 0}} {
         }
         set count [llength $places]
         dict set counts $letter $count
-        dict set centroids $letter [list [expr {$sumx / $count}] [expr {$sumy / $count}]]
+        dict set sums $letter [list $sumx $sumy]
+        dict set centroids $letter [list [expr {double($sumx) / $count}] [expr {double($sumy) / $count}]]
+    }
+
+    # compared as whole-number sums, so that 1/3 against 2/6 is exact
+    if {$height > 1} {
+        set first [lindex $letters 0]
+        foreach letter [lrange $letters 1 end] {
+            foreach axis {0 1} {
+                set mine [expr {[lindex [dict get $sums $letter] $axis] * [dict get $counts $first]}]
+                set theirs [expr {[lindex [dict get $sums $first] $axis] * [dict get $counts $letter]}]
+                if {$mine != $theirs} {
+                    error "pattern letters do not share one centroid: [centroid_text $first $centroids], [centroid_text $letter $centroids]"
+                }
+            }
+        }
     }
     return [dict create rows $rows columns $width height $height letters $letters \
         units $units counts $counts centroids $centroids]
+}
+
+proc gossamer::pattern::centroid_text {letter centroids} {
+    lassign [dict get $centroids $letter] x y
+    return [format "%s at column %.3g, row %.3g" $letter $x $y]
 }

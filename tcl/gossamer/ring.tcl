@@ -9,8 +9,9 @@ namespace eval gossamer {
 }
 
 # Draws a ring in the cell being edited.  Nothing of the ring lies inside
-# box, which is in internal units.  Returns the ring's geometry.
-proc gossamer::draw_ring {kind box} {
+# box, which is in internal units, except the nwell of an ntap ring when
+# fill is set, which then covers the opening too.  Returns the ring's geometry.
+proc gossamer::draw_ring {kind box {fill 0}} {
     variable rings
     variable ring_rules
     set tap [dict get $rings $kind tap]
@@ -51,7 +52,9 @@ proc gossamer::draw_ring {kind box} {
         paint_loop viali $rowouter $rowinner
         lappend centrelines [expr {$offset + $contact / 2}]
     }
-    if {$tap eq "ntap"} {
+    if {$tap eq "ntap" && $fill} {
+        paint_rect nwell {*}[grow $outer $well]
+    } elseif {$tap eq "ntap"} {
         paint_loop nwell [grow $outer $well] $box
     }
     return [dict create kind $kind tap $tap rows $rows inner $inner outer $outer \

@@ -1,0 +1,357 @@
+# Current mirror: rows of equal MOS units sharing source diffusion, a letter
+# per unit as the pattern places them, dummies at the row ends, and a guard
+# ring around the group.  Each unit is one subcell with its sources at both
+# ends, so neighbours overlap on a source column.  Sources and drains are
+# taken down on metal1 to metal2 buses under each row, gates up to buses
+# above it, and every bus climbs over the ring to a metal3 trunk per net.
+
+namespace eval gossamer {
+    # unit geometry in internal units: contact, gate edge to the centre of a
+    # source or drain contact, diffusion and li beyond a contact column, poly
+    # endcap, gap from the diffusion to the gate strap and the strap's height
+    variable mos_rules {
+        contact 34 sd_half 29 diff_end 12 li_end 16 endcap 26
+        strap_gap 30 strap 68 column 46 pad 58
+    }
+
+    # Magic layers of each device
+    variable mos_layers {
+        sky130_fd_pr__nfet_01v8     {gate nfet    diff ndiff contact ndc}
+        sky130_fd_pr__nfet_01v8_lvt {gate nfetlvt diff ndiff contact ndc}
+        sky130_fd_pr__pfet_01v8     {gate pfet    diff pdiff contact pdc}
+        sky130_fd_pr__pfet_01v8_lvt {gate pfetlvt diff pdiff contact pdc}
+        sky130_fd_pr__pfet_01v8_hvt {gate pfethvt diff pdiff contact pdc}
+    }
+
+    # metal2 buses, gaps around them, ring gap and metal3 trunks
+    variable mirror_spacing {
+        bus 60 bus_pitch 100 bus_gap 60 row_gap 80 ring_gap 100
+        trunk 80 trunk_pitch 160
+    }
+}
+
+proc gossamer::mirror {cell params} {
+    variable devices
+    variable mos_layers
+    variable mirror_spacing
+
+    # the ring follows the device's polarity unless given
+    if {![catch {dict get $params device} device] && ![dict exists $params ring]
+            && [dict exists $devices $device polarity]} {
+        dict set params ring [expr {[dict get $devices $device polarity] eq "n" ? "ptap" : "ntap"}]
+    }
+    set params [check_params mirror $params {
+        device  {kind device families mos}
+        w       {kind size axis w}
+        l       {kind size axis l}
+        fingers {kind count default 2}
+        pattern {kind pattern border 0 ends 1}
+        diode   {kind free default {}}
+        gate    {kind free default separate}
+        ring    {kind ring taps {ptap ntap}}
+    }]
+    set device [dict get $params device]
+    set polarity [dict get $devices $device polarity]
+    set tap [dict get $gossamer::rings [dict get $params ring] tap]
+    if {$polarity eq "n" && $tap ne "ptap"} {
+        error "mirror: key 'ring': an NMOS group needs a ptap ring, not [dict get $params ring]"
+    }
+    if {$polarity eq "p" && $tap ne "ntap"} {
+        error "mirror: key 'ring': a PMOS group needs an ntap ring, not [dict get $params ring]"
+    }
+    set fingers [dict get $params fingers]
+    if {$fingers % 2} {
+        error "mirror: key 'fingers' must be even, so that a unit has a source at both ends, not $fingers"
+    }
+    set layout [pattern::parse [dict get $params pattern] 0 1]
+    set nets [mirror_nets [dict get $layout letters] [dict get $params diode] [dict get $params gate]]
+
+    foreach key {bus bus_pitch bus_gap row_gap ring_gap trunk trunk_pitch} {
+        set $key [dict get $mirror_spacing $key]
+    }
+    set half_bus [expr {$bus / 2}]
+    set w [internal [dict get $params w]]
+    set rows [dict get $layout rows]
+    set height [dict get $layout height]
+    set columns [dict get $layout columns]
+
+    # nets on the buses under (sources and drains) and above (gates) each row
+    set under_counts 0
+    set over_counts 0
+    set row_nets {}
+    foreach word $rows {
+        set under {S}
+        set over {}
+        foreach letter [split $word ""] {
+            if {$letter eq "D"} {
+                lappend over S
+                continue
+            }
+            lappend under [dict get $nets $letter drain]
+            lappend over [dict get $nets $letter gate]
+        }
+        set under [lsort -unique $under]
+        set over [lsort -unique $over]
+        lappend row_nets [list $under $over]
+        set under_counts [expr {max($under_counts, [llength $under])}]
+        set over_counts [expr {max($over_counts, [llength $over])}]
+    }
+
+    start_cell ${cell}_unit
+    set unit [draw_mos_unit $device $w [internal [dict get $params l]] $fingers]
+    start_cell $cell
+
+    # row geometry relative to the row's diffusion bottom
+    set top [dict get $unit top]
+    set pitch [dict get $unit pitch]
+    set under_first [expr {-[dict get $unit bottom] + $bus_gap + $half_bus}]
+    set over_first [expr {$top + $bus_gap + $half_bus}]
+    set span [expr {$over_first + ($over_counts - 1) * $bus_pitch + $half_bus \
+        + $under_first + ($under_counts - 1) * $bus_pitch + $half_bus}]
+    set row_pitch [expr {$span + $row_gap}]
+    set base [expr {$under_first + ($under_counts - 1) * $bus_pitch + $half_bus}]
+
+    # units, named by letter and count in reading order
+    set instances [dict create]
+    set taps {}
+    for {set row 0} {$row < $height} {incr row} {
+        set word [lindex $rows $row]
+        set y [expr {$base + ($height - 1 - $row) * $row_pitch}]
+        lassign [lindex $row_nets $row] under over
+        for {set column 0} {$column < $columns} {incr column} {
+            set letter [string index $word $column]
+            set x [expr {$column * $pitch}]
+            set name ${letter}_[expr {[dict exists $instances $letter] ? [llength [dict get $instances $letter]] : 0}]
+            dict lappend instances $letter $name
+            place ${cell}_unit $name [expr {$x + [dict get $unit left]}] [expr {$y + [dict get $unit bottom]}]
+
+            if {$letter eq "D"} {
+                set drain S
+                set gate S
+            } else {
+                set drain [dict get $nets $letter drain]
+                set gate [dict get $nets $letter gate]
+            }
+            foreach column_x [dict get $unit sources] {
+                lappend taps [list under $row [expr {$x + $column_x}] [lsearch $under S] S]
+            }
+            foreach column_x [dict get $unit drains] {
+                lappend taps [list under $row [expr {$x + $column_x}] [lsearch $under $drain] $drain]
+            }
+            lappend taps [list over $row [expr {$x + [dict get $unit gate]}] [lsearch $over $gate] $gate]
+        }
+    }
+
+    # metal1 down to the source and drain buses, up to the gate buses
+    set ends [dict create]
+    set seen {}
+    foreach place $taps {
+        lassign $place side row x index net
+        if {[list $side $row $x] in $seen} {
+            continue
+        }
+        lappend seen [list $side $row $x]
+        set y [expr {$base + ($height - 1 - $row) * $row_pitch}]
+        if {$side eq "under"} {
+            set by [expr {$y - $under_first - $index * $bus_pitch}]
+            paint_rect metal1 [expr {$x - 23}] [expr {$by - 42}] [expr {$x + 23}] [expr {$y + 10}]
+        } else {
+            set by [expr {$y + $over_first + $index * $bus_pitch}]
+            paint_rect metal1 [expr {$x - 23}] [expr {$y + [dict get $unit pad_bottom]}] [expr {$x + 23}] [expr {$by + 42}]
+        }
+        paint_rect metal1 [expr {$x - 26}] [expr {$by - 42}] [expr {$x + 26}] [expr {$by + 42}]
+        paint_rect via1 [expr {$x - 26}] [expr {$by - 26}] [expr {$x + 26}] [expr {$by + 26}]
+        set key $net,$by
+        if {![dict exists $ends $key] || $x < [dict get $ends $key]} {
+            dict set ends $key $x
+        }
+    }
+
+    # ring around the rows and their buses
+    set left [expr {[dict get $unit left] - 20}]
+    set right [expr {$columns * $pitch - [dict get $unit left] + 20}]
+    set bottom [expr {$base - $under_first - ($under_counts - 1) * $bus_pitch - 42}]
+    set top_edge [expr {$base + ($height - 1) * $row_pitch + $over_first + ($over_counts - 1) * $bus_pitch + 42}]
+    set drawn [draw_ring [dict get $params ring] [grow [list $left $bottom $right $top_edge] $ring_gap] \
+        [expr {$polarity eq "p"}]]
+    lassign [dict get $drawn outer] ox0 oy0 ox1 oy1
+    lassign [dict get $drawn inner] ix0 iy0 ix1 iy1
+
+    # one metal3 trunk per net outside the ring, buses over the ring to it
+    set ports [mirror_ports [dict get $layout letters] $nets]
+    set trunk_top [expr {$oy1 + 2 * $ring_gap + $trunk}]
+    set index 0
+    set half_trunk [expr {$trunk / 2}]
+    foreach net $ports {
+        set tx [expr {$ox1 + $ring_gap + $half_trunk + $index * $trunk_pitch}]
+        set lowest $trunk_top
+        dict for {key start} $ends {
+            lassign [split $key ,] bus_net by
+            if {$bus_net ne $net} {
+                continue
+            }
+            paint_rect metal2 [expr {$start - 46}] [expr {$by - $half_bus}] [expr {$tx + 48}] [expr {$by + $half_bus}]
+            paint_rect via2 [expr {$tx - 28}] [expr {$by - 28}] [expr {$tx + 28}] [expr {$by + 28}]
+            set lowest [expr {min($lowest, $by - 40)}]
+        }
+        paint_rect metal3 [expr {$tx - $half_trunk}] $lowest [expr {$tx + $half_trunk}] $trunk_top
+        incr index
+        port_label $net metal3 [list [expr {$tx - $half_trunk}] [expr {$trunk_top - $trunk}] \
+            [expr {$tx + $half_trunk}] $trunk_top] $index
+    }
+    set middle [expr {($ox0 + $ox1) / 2}]
+    incr index
+    port_label B metal1 [list [expr {$middle - 20}] $oy0 [expr {$middle + 20}] $iy0] $index
+    lappend ports B
+
+    set group [dict create name mirror device $device pattern $rows \
+        letters [dict get $layout letters] instances $instances unitcell ${cell}_unit nets $nets]
+    set outline [set_outline $drawn]
+    return [dict create ports $ports groups [list $group] ring $drawn outline $outline]
+}
+
+# Drain and gate net of each letter from the diode and gate keys.
+proc gossamer::mirror_nets {letters diode gate} {
+    if {[catch {llength $diode}]} {
+        error "mirror: key 'diode' must be a list of letters, not '$diode'"
+    }
+    foreach letter $diode {
+        if {$letter ni $letters} {
+            error "mirror: key 'diode': '$letter' is not a letter of the pattern ([join $letters {, }])"
+        }
+    }
+
+    # gate groups as lists of letters
+    if {$gate eq "separate"} {
+        set groups [lmap letter $letters {list $letter}]
+    } elseif {$gate eq "common"} {
+        set groups [list $letters]
+    } else {
+        if {[catch {llength $gate}] || [llength $gate] == 0} {
+            error "mirror: key 'gate' takes separate, common or groups of letters such as {ABC EF}, not '$gate'"
+        }
+        set groups {}
+        set placed {}
+        foreach word $gate {
+            if {![regexp {^[A-HJ-Z]+$} $word] || [string first D $word] >= 0} {
+                error "mirror: key 'gate': '$word' is not a group of device letters"
+            }
+            set group {}
+            foreach letter [split $word ""] {
+                if {$letter ni $letters} {
+                    error "mirror: key 'gate': '$letter' is not a letter of the pattern ([join $letters {, }])"
+                }
+                if {$letter in $placed} {
+                    error "mirror: key 'gate': '$letter' is in more than one group"
+                }
+                lappend placed $letter
+                lappend group $letter
+            }
+            lappend groups $group
+        }
+        foreach letter $letters {
+            if {$letter ni $placed} {
+                error "mirror: key 'gate': '$letter' is in no group"
+            }
+        }
+    }
+
+    set nets [dict create]
+    foreach group $groups {
+        set joined {}
+        foreach letter $group {
+            if {$letter in $diode} {
+                lappend joined $letter
+            }
+        }
+        if {[llength $joined] > 1} {
+            error "mirror: key 'diode': [join $joined { and }] share a gate, so their drains would be joined"
+        }
+        if {[llength $joined] == 1} {
+            set gate_net D[lindex $joined 0]
+        } elseif {[llength $groups] == 1 && [llength $group] > 1} {
+            set gate_net G
+        } else {
+            set gate_net G[lindex $group 0]
+        }
+        foreach letter $group {
+            dict set nets $letter [dict create drain D$letter gate $gate_net]
+        }
+    }
+    return $nets
+}
+
+# Ports in order: drains by letter, gates that are no drain, source.
+proc gossamer::mirror_ports {letters nets} {
+    set ports [lmap letter $letters {string cat D $letter}]
+    foreach letter $letters {
+        set gate [dict get $nets $letter gate]
+        if {$gate ni $ports} {
+            lappend ports $gate
+        }
+    }
+    lappend ports S
+    return $ports
+}
+
+# Draws one MOS unit in the edit cell: `fingers` gates of w x l (internal
+# units) with a source contact column at both ends and between every pair,
+# the gates joined by a poly strap above the diffusion with one contact in
+# the middle.  Returns the unit's geometry, with x from the left source
+# column's centre and y from the diffusion's bottom edge; left and bottom
+# are the corner of its bounding box.
+proc gossamer::draw_mos_unit {device w l fingers} {
+    variable mos_rules
+    variable mos_layers
+    foreach key {contact sd_half diff_end li_end endcap strap_gap strap column pad} {
+        set $key [dict get $mos_rules $key]
+    }
+    foreach key {gate diff contact} {
+        set ${key}_layer [dict get $mos_layers $device $key]
+    }
+    set half [expr {$contact / 2}]
+    set finger_pitch [expr {$l + 2 * $sd_half}]
+    set pitch [expr {$fingers * $finger_pitch}]
+
+    # diffusion, gates and the strap joining them
+    paint_rect $diff_layer -$sd_half 0 [expr {$pitch + $sd_half}] $w
+    set strap_bottom [expr {$w + $strap_gap}]
+    set strap_top [expr {$strap_bottom + $strap}]
+    for {set finger 0} {$finger < $fingers} {incr finger} {
+        set gx [expr {$sd_half + $finger * $finger_pitch}]
+        paint_rect poly $gx -$endcap [expr {$gx + $l}] $strap_top
+        paint_rect $gate_layer $gx 0 [expr {$gx + $l}] $w
+    }
+    paint_rect poly $sd_half $strap_bottom [expr {$pitch - $sd_half}] $strap_top
+
+    # source and drain columns: contacts, li, mcon and metal1
+    set sources {}
+    set drains {}
+    for {set step 0} {$step <= $fingers} {incr step} {
+        set cx [expr {$step * $finger_pitch}]
+        paint_rect $contact_layer [expr {$cx - $half}] $diff_end [expr {$cx + $half}] [expr {$w - $diff_end}]
+        paint_rect locali [expr {$cx - $half}] [expr {$diff_end - $li_end}] [expr {$cx + $half}] [expr {$w - $diff_end + $li_end}]
+        paint_rect viali [expr {$cx - $half}] $diff_end [expr {$cx + $half}] [expr {$w - $diff_end}]
+        paint_rect metal1 [expr {$cx - $column / 2}] 0 [expr {$cx + $column / 2}] $w
+        if {$step % 2} {
+            lappend drains $cx
+        } else {
+            lappend sources $cx
+        }
+    }
+
+    # gate contact in the middle of the strap, with li, mcon and a metal1 pad
+    set gx [expr {$pitch / 2}]
+    set gy [expr {($strap_bottom + $strap_top) / 2}]
+    paint_rect pc [expr {$gx - $half}] [expr {$gy - $half}] [expr {$gx + $half}] [expr {$gy + $half}]
+    paint_rect locali [expr {$gx - $half - $li_end}] [expr {$gy - $half}] [expr {$gx + $half + $li_end}] [expr {$gy + $half}]
+    paint_rect viali [expr {$gx - $half}] [expr {$gy - $half}] [expr {$gx + $half}] [expr {$gy + $half}]
+    paint_rect metal1 [expr {$gx - $pad / 2}] [expr {$gy - $half - 6}] [expr {$gx + $pad / 2}] [expr {$gy + $half + 6}]
+
+    # getcell places a cell by its lower-left corner
+    select top cell
+    lassign [box values] left bottom
+    select clear
+    return [dict create pitch $pitch left $left bottom $bottom top $strap_top \
+        sources $sources drains $drains gate $gx pad_bottom [expr {$gy - $half - 6}]]
+}

@@ -1,9 +1,9 @@
 # gossamer-tiles
 
 Analog layout on the open sky130A process kit. A Tcl library of Magic layout
-primitives draws matched cells from a parameter dict: guard rings and a 1:8
-PNP array with dummies now, and interdigitated and common-centroid mirrors, a
-self-cascode pair, res_xhigh_po and cap_mim_m3_1 arrays next. From them come a
+primitives draws matched cells from a parameter dict: guard rings, a 1:8
+PNP array with dummies and interdigitated and common-centroid MOS mirrors now,
+and a self-cascode pair, res_xhigh_po and cap_mim_m3_1 arrays next. From them come a
 nanopower sub-1V PNP voltage reference (`nanoref`) and a 32.768 kHz Pierce
 crystal oscillator (`xosc32k`), neither of which is built yet.
 
@@ -62,11 +62,16 @@ CI runs `.ci/run`, which installs the Debian packages, checks the tools, runs
     primitive pnp_array
     params {device sky130_fd_pr__pnp_05v5_W0p68L0p68 pattern {DDDDD DBBBD DBABD DBBBD DDDDD} ring ptap}
 
+    primitive mirror
+    params {device sky130_fd_pr__pfet_01v8 w 2 l 4 fingers 2 pattern {DABBAD DBAABD} diode A gate common ring ntap}
+
 Ring kinds are `ptap`, `ptap2`, `ntap` and `ntap2` (one or two contact rows).
 A ring's box is its opening, and an opening that the ring's layers cannot
 span is refused: a ptap ring needs sides of 0.27 um or more, a metal1 hole of
 0.14 um2 or more and no side of exactly 0.625 um, and an ntap ring needs
 sides of 1.27 um or more (`doc/prims.md` gives the rules). A key the primitive does not take, a missing key, a device the kit does not
-have, a size off the 5 nm grid or under the kit's minimum, and a pattern of
-unequal rows or with a border that is not all `D` are refused with an error
-naming the key or row, before anything is drawn.
+have or a device value that is not a plain name, a size off the 5 nm grid or
+under the kit's minimum, a pattern of unequal rows or with a border that is
+not all `D`, and a pattern of two or more rows whose letters do not share one
+centroid are refused with an error naming the key or row, before anything is
+drawn. The mirror's keys are described in `doc/prims.md`.

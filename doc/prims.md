@@ -4,7 +4,8 @@ Figures of the primitive cases in `tests/cases/`, drawn by `make` and judged
 by `signoff run signoff/prims.toml` (corners tt 27 C, ss -40 C with resistors
 and capacitors high, ff 125 C with them low, all at 1.8 V).
 
-The figures below come from these runs on 2026-12-24, at the tree this file
+The PNP figures below come from these runs on 2026-12-24 and the mirror
+figures from the same runs on 2026-12-25, at the tree this file
 was committed with:
 
 - run A: `make` (which ends in `signoff run signoff/prims.toml`), read from
@@ -17,7 +18,8 @@ was committed with:
   --samples 300` for each bench.
 - run D: `make test`, whose `tests/pnp_slope.test` prints the 1:7 slope,
   the hand sigmas next to the simulated ones, and the slopes of the model
-  card copies.
+  card copies, and whose `tests/mirror_match.test` prints the mirrors' hand
+  and simulated sigmas.
 
 ## pnp_array and pnp_array_w3p40: 1:8 PNP array with dummies
 
@@ -160,6 +162,123 @@ runs about 50 mV higher in VBE than a Q2 unit, so the factor
 more than the whole excess, and for W0p68L0p68 the emission coefficient adds
 about as much again. The base current works the other way, because beta is
 lower at Q2's density and rises with temperature.
+
+## Mirrors
+
+`mirror` draws MOS units of one device in rows, a letter per unit as the
+pattern places them. One row gives an interdigitated group (`DABABD`), two or
+more rows a common-centroid one (`DABBAD DBAABD`). The ratio of two letters
+is the ratio of their unit counts. Every row starts and ends with a dummy
+unit, a row or column of dummies is drawn wherever the pattern has one, and
+a guard ring (`ptap` or `ptap2` for NMOS, `ntap` or `ntap2` for PMOS)
+encloses the whole group. A PMOS group sits in one nwell that the ntap ring
+closes.
+
+A unit is `fingers` gates of `w` by `l` joined by one poly strap above the
+diffusion. Its drains lie between gates and its sources at both ends, so the
+finger count must be even, and neighbouring units in a row share one source
+column and one diffusion. Every unit is an instance of one unit cell of the
+case's own (`CELL_unit`), named by letter and count (`A_0`, `B_3`, `D_1`).
+Sources and drains go down on metal1 to metal2 buses under the row, gates go
+up to buses above it, and each bus crosses the ring to a metal3 trunk per net
+on the right, which carries the port. Dummies have gate, drain and source on
+`S`.
+
+| Key | Meaning | Default |
+|-----|---------|---------|
+| `device` | `sky130_fd_pr__nfet_01v8`, `_nfet_01v8_lvt`, `_pfet_01v8`, `_pfet_01v8_lvt` or `_pfet_01v8_hvt` | required |
+| `w`, `l` | width and length of one finger in um | required |
+| `fingers` | gates per unit, even | 2 |
+| `pattern` | one word per row, `A` to `H` (skipping `D`) per device, `D` for a dummy | required |
+| `diode` | letters whose gate is tied to their own drain | none |
+| `gate` | `separate` (a gate port per letter), `common` (one port `G`), or groups such as `{ABC EF}` with a port per group named after its first letter | `separate` |
+| `ring` | ring kind | `ptap` for NMOS, `ntap` for PMOS |
+
+A gate net that holds a diode letter is that letter's drain, so a 1:1 mirror
+with `diode A` and `gate common` has the ports `DA DB S B`, and the reference's
+source group (three letters on one gate, two on another with one of them
+diode-connected) has `DA DB DC DE DF GA S B`. Two diode letters on one gate
+net would join their drains and are refused.
+
+| Pin | Layer | Use |
+|-----|-------|-----|
+| `DA` ... | metal3 | drain of each letter's units |
+| `GA`, `G` ... | metal3 | a gate net that is no drain |
+| `S` | metal3 | every source, and the dummies |
+| `B` | metal1 | the ring: substrate for NMOS, nwell for PMOS |
+
+### Mirror cases and their figures
+
+| Case | Device, finger w x l, fingers | Pattern | Keys | Ports | Area (run A) |
+|------|------------------------------|---------|------|-------|--------------|
+| mirror_nmos_id | nfet_01v8, 2 x 4 um, 2 | `DABBAD` | `diode A`, `gate common` | DA DB S B | 496.0 um2 |
+| mirror_pmos_cc | pfet_01v8, 2 x 4 um, 2 | `DABBAD DBAABD` | `diode A`, `gate common` | DA DB S B | 858.6 um2 |
+| mirror_1to4 | nfet_01v8_lvt, 2 x 4 um, 2 | `DBBABBD DBBABBD` | `diode A`, `gate common` | DA DB S B | 943.3 um2 |
+| mirror_two_gates | pfet_01v8_lvt, 4 x 8 um, 2 | `DABCEFD DFECBAD` | `diode E`, `gate {ABC EF}` | DA DB DC DE DF GA S B | 2877.7 um2 |
+| mirror_pair_hvt_min | pfet_01v8_hvt, 0.42 x 0.15 um, 4 | `DABBAD DBAABD` | `gate separate`, ring `ntap2` | DA DB GA GB S B | 246.3 um2 |
+| mirror_nmos_min | nfet_01v8, 0.42 x 0.15 um, 2 | `DABABD` | `diode A`, `gate common` | DA DB S B | 73.9 um2 |
+| mirror_dummy_rows | nfet_01v8_lvt, 1 x 1 um, 2 | `DDDDDD DABBAD DBAABD DDDDDD` | `gate separate`, ring `ptap2` | DA DB GA GB S B | 561.8 um2 |
+
+Every case is clean on the Magic and KLayout DRC decks and matches its
+hand-written schematic in LVS (run A). The last three carry no bench. They
+cover the hvt device, the kit's minimum sizes, four fingers, two contact
+rows and dummy rows. Every size was first simulated at all nine corners of
+the combined library, and none stopped ngspice.
+
+The benches (`benches/prims/mirror_*.sp`) force the input current into the
+diode-connected letter and hold every output drain at the input drain's
+voltage, so that channel-length modulation adds no error. `ratio_err_pct` is
+the output current over the input current, scaled by the unit counts, less 1.
+In `mirror_two_gates` the bench ties GA to E's drain, `ratio_err_pct` is F
+against E, and `source_err_pct` is B against A.
+
+| Row | Current | Limit | Schematic | Extracted | Worst corner | Run |
+|-----|---------|-------|-----------|-----------|--------------|-----|
+| `mirror_nmos_id_ratio` | 5 uA | -0.5 to 0.5 % | under 1e-9 % | under 1e-9 % | all alike | A, B |
+| `mirror_nmos_id_sigma`, 20 samples at tt | 5 uA | at most 2.0 % | 1.33 % | 1.39 % | tt only | A, B |
+| `mirror_pmos_cc_ratio` | 5 uA | -0.5 to 0.5 % | under 1e-9 % | under 1e-9 % | all alike | A, B |
+| `mirror_pmos_cc_sigma` | 5 uA | at most 2.0 % | 1.18 % | 0.71 % | tt only | A, B |
+| `mirror_1to4_ratio` | 1 uA in, 4 uA out | -0.5 to 0.5 % | under 1e-8 % | under 1e-8 % | all alike | A, B |
+| `mirror_1to4_sigma` | 1 uA in | at most 2.0 % | 1.94 % | 1.96 % | tt only | A, B |
+| `mirror_two_gates_ratio`, F against E | 100 nA | -0.5 to 0.5 % | under 1e-7 % | under 1e-7 % | all alike | A, B |
+| `mirror_two_gates_sigma` | 100 nA | at most 4.0 % | 2.39 % | 2.06 % | tt only | A, B |
+| `mirror_two_gates_sources`, B against A | 100 nA | -0.5 to 0.5 % | under 1e-7 % | under 1e-7 % | all alike | A, B |
+| `mirror_two_gates_sources_sigma` | 100 nA | at most 4.0 % | 1.99 % | 1.84 % | tt only | A, B |
+
+The nominal ratio errors are zero to rounding. Every unit is the same cell
+with its drain voltage held equal, and the kit's models hold no gradient
+across the die, so these rows can only catch a wrong connection or unit
+count. A gradient is what the common-centroid pattern cancels, and no
+simulation here can show it. The drawn centroids are checked in
+`tests/mirror.test` from the unit placements.
+
+`mirror_1to4_sigma` is met only just. Its hand value is 2.13 %, and 200
+schematic samples at tt (seeds 1001 to 1200, a one-off run that was not kept)
+gave 2.00 %, so the 20 fixed samples at 1.94 and 1.96 % sit at the limit by
+chance. More gate area in A and B would give it margin.
+
+### Hand sigma of the ratio error
+
+In the combined library the only mismatch of these devices is a threshold
+shift, `sw_mm_vth0_<device>` in `models_global.spice` divided by
+sqrt(w l mult) in each card's `delvto`, drawn once per instance. Each finger
+is its own instance here. The files under `libs.ref` with `voff` and `toxe`
+slopes are not loaded by that library. The nfet_01v8 card also scales the
+draw by its geometry terms (1.103 at 2 x 4 um).
+
+The hand sigma is 100 gm/Id sigma(Vth) sqrt(1/n_in + 1/n_out), with n the
+fingers of each letter and gm/Id from a nominal operating point of the same
+bench. `tests/mirror_match.test` reads the switch and the card at run time,
+computes it, and holds the 20-sample sigma on the schematic to 0.7 to 1.4
+times it (run D):
+
+| Case | Avt (mV um) | sigma(Vth) a finger | Gate area per letter | gm/Id | By hand | Simulated |
+|------|-------------|---------------------|----------------------|-------|---------|-----------|
+| mirror_nmos_id | 3.356 | 1.308 mV | 32 and 32 um2 | 12.80 /V | 1.19 % | 1.33 % |
+| mirror_pmos_cc | 5.856 | 2.070 mV | 64 and 64 um2 | 9.47 /V | 0.98 % | 1.18 % |
+| mirror_1to4 | 5.456 | 1.929 mV | 32 and 128 um2 | 19.73 /V | 2.13 % | 1.94 % |
+| mirror_two_gates, F against E | 10.89 | 1.925 mV | 128 and 128 um2 | 17.36 /V | 2.36 % | 2.39 % |
+| mirror_two_gates, B against A | 10.89 | 1.925 mV | 128 and 128 um2 | 17.36 /V | 2.36 % | 1.99 % |
 
 ## Guard rings
 
