@@ -32,7 +32,6 @@ namespace eval gossamer {
 
 proc gossamer::mirror {cell params} {
     variable devices
-    variable mos_layers
     variable mirror_spacing
 
     # the ring follows the device's polarity unless given
