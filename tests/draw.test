@@ -66,9 +66,7 @@ proc unexpected_cells {path allowed} {
 # the cells that a drawn case may instance, from the groups it declared: a
 # PNP unit's kit cell, or a MOS unit cell of its own written beside it
 proc allowed_cells {drawn_path} {
-    set handle [open $drawn_path]
-    set drawn [read $handle]
-    close $handle
+    set drawn [read_text $drawn_path]
     set allowed {}
     foreach group [dict get $drawn groups] {
         set device [dict get $group device]

@@ -20,9 +20,7 @@ proc extract_cell {folder cell {cuts {}}} {
 
 # port labels and instance names read back from a written .mag
 proc mag_contents {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [read_text $path]
     set labels {}
     set instances {}
     set lines [split $text "\n"]

@@ -91,9 +91,7 @@ test mirror-ports-4 {two gate nets, the second on a diode's drain} -body {
 # Unit origins by letter from a written .mag; every unit is the same cell
 # in the same orientation, so origins stand for box centres here.
 proc unit_origins {path} {
-    set handle [open $path]
-    set lines [split [read $handle] "\n"]
-    close $handle
+    set lines [split [read_text $path] "\n"]
     set origins [dict create]
     set name ""
     foreach line $lines {
