@@ -291,12 +291,15 @@ review gave no severities, so the ratings of 8.1 to 8.4 are our own.
        it is given, LVS passes and the mismatch models hold no gradient, so no
        row would show the error.
      - moderate
-     - Partly built. ``mirror`` takes a drain and a gate port per letter and
-       groups of letters on one gate net, so one common-centroid group holds
-       devices on two gate nets (case ``mirror_two_gates``, three letters on
-       ``GA`` and two on a diode's drain). Still planned: a self-cascode unit
-       for each letter, the five sources declared as one group, and the
-       block's list of the groups that the check must find.
+     - Primitive side built. ``mirror`` with ``unit scm`` makes each letter a
+       self-cascode unit whose bottom fingers flank its top fingers, so the
+       bottoms and the tops share each unit's centre, and gives each letter a
+       drain and a middle-node port. Case ``scm_sources`` draws the five
+       sources as one common-centroid group (A, B, C on ``GA``, E diode and F
+       on E's drain), declared as one group with its unit cell and
+       instances. ``tests/scm.test`` checks the five letters' centroids and
+       the bottom and top gates of a unit from the drawn ``.mag``. Still
+       planned: the block's list of the groups that the check must find.
      - Not built yet: the layout check (``gossamer::check``) and its tcltest
        cases, and the block's list of groups, which comes with the nanoref
        layout and its faults in ``signoff/nanoref.toml``.

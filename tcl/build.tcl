@@ -14,7 +14,7 @@ proc build_case {path folder} {
         }
     }
     set primitive [dict get $case primitive]
-    if {$primitive ni {ring pnp_array mirror}} {
+    if {$primitive ni {ring pnp_array mirror scm}} {
         error "$path: there is no primitive '$primitive'"
     }
     set drawn [gossamer::$primitive $cell [dict get $case params]]

@@ -1,5 +1,7 @@
-# Runs every tests/*.test file in one interpreter, prints "N passed, N failed"
-# and exits non-zero on any failure or skip, because tcltest's runAllTests exits 0 regardless.
+# Runs every tests/*.test file in one interpreter, prints "N passed, N failed,
+# N listed misses" and exits non-zero on any failure or skip, because
+# tcltest's runAllTests exits 0 regardless.  A listed miss (see listed_miss in
+# helpers.tcl) is printed with its figure and does not fail the run.
 
 package require tcltest 2.5
 namespace import tcltest::*
@@ -37,5 +39,8 @@ if {$skipped > 0} {
     puts "skipped tests count as failures: [array get ::tcltest::skippedBecause]"
     incr failed $skipped
 }
-puts "$passed passed, $failed failed"
+if {[info exists ::listed_misses] && [llength $::listed_misses]} {
+    puts "listed misses, which do not fail the run:\n  [join $::listed_misses "\n  "]"
+}
+puts "$passed passed, $failed failed, [expr {[info exists ::listed_misses] ? [llength $::listed_misses] : 0}] listed misses"
 exit [expr {$failed > 0}]

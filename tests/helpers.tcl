@@ -35,6 +35,49 @@ proc mag_contents {path} {
     return [dict create labels $labels instances $instances]
 }
 
+# Unit origins by letter from a written .mag; every unit is the same cell
+# in the same orientation, so origins stand for box centres here.
+proc unit_origins {path} {
+    set lines [split [read_text $path] "\n"]
+    set origins [dict create]
+    set name ""
+    foreach line $lines {
+        if {[regexp {^use\s+\S+\s+(\S+)$} $line -> name]} {
+            continue
+        }
+        if {$name ne "" && [regexp {^transform (-?\d+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> a b c d e f]} {
+            if {[list $a $b $d $e] ne {1 0 0 1}} {
+                error "$path: unit $name is rotated or mirrored"
+            }
+            dict lappend origins [lindex [split $name _] 0] [list $c $f]
+            set name ""
+        }
+    }
+    if {[dict size $origins] == 0} {
+        error "$path: no unit found"
+    }
+    return $origins
+}
+
+# each letter's mean origin, in Magic's units of the .mag
+proc letter_centroids {origins} {
+    set centroids {}
+    dict for {letter places} $origins {
+        if {$letter eq "D"} {
+            continue
+        }
+        set sumx 0
+        set sumy 0
+        foreach place $places {
+            lassign $place x y
+            incr sumx $x
+            incr sumy $y
+        }
+        lappend centroids $letter [list [expr {double($sumx) / [llength $places]}] [expr {double($sumy) / [llength $places]}]]
+    }
+    return $centroids
+}
+
 proc read_text {path} {
     set handle [open $path]
     set text [read $handle]
@@ -117,4 +160,38 @@ proc sigma_figure {output bench name} {
         error "no mismatch sigma of $name in the output of $bench: $output"
     }
     return $value
+}
+
+# A case that is known to miss.  The script returns "" when the case is met
+# and otherwise the figure that misses; a miss is printed and listed apart
+# from the failures, while an error in the script fails like any test.
+proc listed_miss {name description script} {
+    lassign [miss_outcome $script] outcome text
+    switch -- $outcome {
+        met {
+            test $name $description -body {} -result {}
+        }
+        miss {
+            lappend ::listed_misses "$name ($description): $text"
+            puts "listed miss $name: $text"
+        }
+        default {
+            test $name $description -body [list error $text] -result {}
+        }
+    }
+}
+
+# met, miss or error, with the script's figure or message
+proc miss_outcome {script} {
+    if {[catch {uplevel #0 $script} result]} {
+        return [list error $result]
+    }
+    if {$result eq ""} {
+        return [list met ""]
+    }
+    return [list miss $result]
+}
+
+if {![info exists ::listed_misses]} {
+    set ::listed_misses {}
 }

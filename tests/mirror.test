@@ -88,49 +88,6 @@ test mirror-ports-4 {two gate nets, the second on a diode's drain} -body {
     list [dict get $nets C gate] [dict get $nets F gate] [gossamer::mirror_ports {A B C E F} $nets]
 } -result {GA DE {DA DB DC DE DF GA S}}
 
-# Unit origins by letter from a written .mag; every unit is the same cell
-# in the same orientation, so origins stand for box centres here.
-proc unit_origins {path} {
-    set lines [split [read_text $path] "\n"]
-    set origins [dict create]
-    set name ""
-    foreach line $lines {
-        if {[regexp {^use\s+\S+\s+(\S+)$} $line -> name]} {
-            continue
-        }
-        if {$name ne "" && [regexp {^transform (-?\d+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> a b c d e f]} {
-            if {[list $a $b $d $e] ne {1 0 0 1}} {
-                error "$path: unit $name is rotated or mirrored"
-            }
-            dict lappend origins [lindex [split $name _] 0] [list $c $f]
-            set name ""
-        }
-    }
-    if {[dict size $origins] == 0} {
-        error "$path: no unit found"
-    }
-    return $origins
-}
-
-# each letter's mean origin, in Magic's units of the .mag
-proc letter_centroids {origins} {
-    set centroids {}
-    dict for {letter places} $origins {
-        if {$letter eq "D"} {
-            continue
-        }
-        set sumx 0
-        set sumy 0
-        foreach place $places {
-            lassign $place x y
-            incr sumx $x
-            incr sumy $y
-        }
-        lappend centroids $letter [list [expr {double($sumx) / [llength $places]}] [expr {double($sumy) / [llength $places]}]]
-    }
-    return $centroids
-}
-
 set folder [file join [tcltest::temporaryDirectory] mirror]
 
 foreach {case ports} {

@@ -1,6 +1,7 @@
-# Verdict handling of .ci/run: only exit 0 with a last line of SIGNOFF PASS or OPEN passes
+# Verdict handling of .ci/run (only exit 0 with a last line of SIGNOFF PASS or OPEN passes), and the test runner's listed misses
 
 source [file join [pwd] .ci verdict.tcl]
+source [file join [file dirname [info script]] helpers.tcl]
 
 proc log_of {text} {
     set path [file join [tcltest::temporaryDirectory] verdict.txt]
@@ -71,3 +72,15 @@ test verdict-14 {the command line exits 0 on a passed run} -body {
     catch {exec tclsh .ci/verdict.tcl $log 0 2>@1} output options
     dict get $options -code
 } -result 0
+
+test listed-miss-1 {a script that returns nothing is met} -body {
+    miss_outcome {set unused ""}
+} -result {met {}}
+
+test listed-miss-2 {a script that returns a figure is a miss, with the figure} -body {
+    miss_outcome {format "ratio %.2f" 2.02}
+} -result {miss {ratio 2.02}}
+
+test listed-miss-3 {a script that fails is an error, not a miss} -body {
+    miss_outcome {error "no such file"}
+} -result {error {no such file}}

@@ -1,9 +1,12 @@
 # Current mirror: rows of equal MOS units sharing source diffusion, a letter
 # per unit as the pattern places them, dummies at the row ends, and a guard
 # ring around the group.  Each unit is one subcell with its sources at both
-# ends, so neighbours overlap on a source column.  Sources and drains are
-# taken down on metal1 to metal2 buses under each row, gates up to buses
-# above it, and every bus climbs over the ring to a metal3 trunk per net.
+# ends, so neighbours overlap on a source column.  A unit is a plain device
+# or a self-cascode pair, whose bottom device flanks the top device on both
+# sides, so bottoms and tops share the unit's centre.  Sources, drains and
+# middle nodes are taken down on metal1 to metal2 buses under each row, gates
+# up to buses above it, and every bus climbs over the ring to a metal3 trunk
+# per net.
 
 namespace eval gossamer {
     # unit geometry in internal units: contact, gate edge to the centre of a
@@ -31,50 +34,140 @@ namespace eval gossamer {
 }
 
 proc gossamer::mirror {cell params} {
-    variable devices
-    variable mirror_spacing
+    set params [mos_group_ring $params]
+    set unit mos
+    if {![catch {dict exists $params unit} given] && $given} {
+        set unit [dict get $params unit]
+    }
+    set rules {device {kind device families mos} w {kind size axis w}}
+    switch -- $unit {
+        mos {
+            dict set rules l {kind size axis l}
+            dict set rules fingers {kind count default 2}
+        }
+        scm {
+            dict set rules l_bottom {kind size axis l}
+            dict set rules l_top {kind size axis l}
+            dict set rules fingers_bottom {kind count default 2}
+            dict set rules fingers_top {kind count default 2}
+        }
+        default {
+            error "mirror: key 'unit' takes mos or scm, not '$unit'"
+        }
+    }
+    dict set rules pattern {kind pattern border 0 ends 1}
+    dict set rules diode {kind free default {}}
+    dict set rules gate {kind free default separate}
+    dict set rules ring {kind ring taps {ptap ntap}}
+    dict set rules unit {kind free default mos}
+    set params [check_params mirror $params $rules]
+    mos_ring_polarity mirror $params
 
-    # the ring follows the device's polarity unless given
+    if {$unit eq "mos"} {
+        set fingers [dict get $params fingers]
+        if {$fingers % 2} {
+            error "mirror: key 'fingers' must be even, so that a unit has a source at both ends, not $fingers"
+        }
+        set strip [mos_strip $fingers [internal [dict get $params l]]]
+    } else {
+        set strip [scm_strip mirror $params]
+    }
+    set layout [pattern::parse [dict get $params pattern] 0 1]
+    set letters [dict get $layout letters]
+    set nets [mirror_nets $letters [dict get $params diode] [dict get $params gate]]
+    if {$unit eq "scm"} {
+        foreach letter $letters {
+            dict set nets $letter middle M$letter
+        }
+    }
+    return [draw_mos_group $cell mirror $params $layout $nets $strip [mirror_ports $letters $nets]]
+}
+
+# Fills in the ring kind from the device's polarity when it is not given.
+proc gossamer::mos_group_ring {params} {
+    variable devices
     if {![catch {dict get $params device} device] && ![dict exists $params ring]
             && [dict exists $devices $device polarity]} {
         dict set params ring [expr {[dict get $devices $device polarity] eq "n" ? "ptap" : "ntap"}]
     }
-    set params [check_params mirror $params {
-        device  {kind device families mos}
-        w       {kind size axis w}
-        l       {kind size axis l}
-        fingers {kind count default 2}
-        pattern {kind pattern border 0 ends 1}
-        diode   {kind free default {}}
-        gate    {kind free default separate}
-        ring    {kind ring taps {ptap ntap}}
-    }]
-    set device [dict get $params device]
-    set polarity [dict get $devices $device polarity]
-    set tap [dict get $gossamer::rings [dict get $params ring] tap]
+    return $params
+}
+
+proc gossamer::mos_ring_polarity {primitive params} {
+    variable devices
+    variable rings
+    set polarity [dict get $devices [dict get $params device] polarity]
+    set tap [dict get $rings [dict get $params ring] tap]
     if {$polarity eq "n" && $tap ne "ptap"} {
-        error "mirror: key 'ring': an NMOS group needs a ptap ring, not [dict get $params ring]"
+        error "$primitive: key 'ring': an NMOS group needs a ptap ring, not [dict get $params ring]"
     }
     if {$polarity eq "p" && $tap ne "ntap"} {
-        error "mirror: key 'ring': a PMOS group needs an ntap ring, not [dict get $params ring]"
+        error "$primitive: key 'ring': a PMOS group needs an ntap ring, not [dict get $params ring]"
     }
-    set fingers [dict get $params fingers]
-    if {$fingers % 2} {
-        error "mirror: key 'fingers' must be even, so that a unit has a source at both ends, not $fingers"
-    }
-    set layout [pattern::parse [dict get $params pattern] 0 1]
-    set nets [mirror_nets [dict get $layout letters] [dict get $params diode] [dict get $params gate]]
+}
 
+# Gate lengths and column roles of a plain unit: S D S ... S.
+proc gossamer::mos_strip {fingers l} {
+    set roles S
+    for {set finger 1} {$finger <= $fingers} {incr finger} {
+        lappend roles [expr {$finger % 2 ? "D" : "S"}]
+    }
+    return [dict create kind mos gates [lrepeat $fingers $l] roles $roles]
+}
+
+# Gate lengths and column roles of a self-cascode unit.  Half the bottom
+# fingers run from each outer source column to a middle-node column, and the
+# top fingers between the two middle columns alternate middle and drain, so
+# the unit reads S M .. M D M .. M S and is symmetric about its centre.
+proc gossamer::scm_strip {primitive params} {
+    set bottom [dict get $params fingers_bottom]
+    set top [dict get $params fingers_top]
+    if {$bottom % 4 != 2} {
+        error "$primitive: key 'fingers_bottom' must be twice an odd number (2, 6, 10 ...), so that each half runs from a source to a middle node, not $bottom"
+    }
+    if {$top % 2} {
+        error "$primitive: key 'fingers_top' must be even, so that the top device starts and ends on a middle node, not $top"
+    }
+    set l_bottom [internal [dict get $params l_bottom]]
+    set l_top [internal [dict get $params l_top]]
+    set half [expr {$bottom / 2}]
+
+    set roles S
+    set gates {}
+    for {set finger 1} {$finger <= $half} {incr finger} {
+        lappend roles [expr {$finger % 2 ? "M" : "S"}]
+        lappend gates $l_bottom
+    }
+    for {set finger 1} {$finger <= $top} {incr finger} {
+        lappend roles [expr {$finger % 2 ? "D" : "M"}]
+        lappend gates $l_top
+    }
+    for {set finger 1} {$finger <= $half} {incr finger} {
+        lappend roles [expr {$finger % 2 ? "S" : "M"}]
+        lappend gates $l_bottom
+    }
+    return [dict create kind scm gates $gates roles $roles]
+}
+
+# Draws the rows of units that a parsed pattern places, their buses, the
+# ring and the metal3 trunks, with each letter's nets as `nets` gives them
+# (drain, gate and, for a self-cascode unit, middle).  Ports are labelled in
+# the order given, and B on the ring follows.
+proc gossamer::draw_mos_group {cell primitive params layout nets strip ports} {
+    variable devices
+    variable mirror_spacing
+
+    set device [dict get $params device]
+    set polarity [dict get $devices $device polarity]
     foreach key {bus bus_pitch bus_gap row_gap ring_gap trunk trunk_pitch} {
         set $key [dict get $mirror_spacing $key]
     }
     set half_bus [expr {$bus / 2}]
-    set w [internal [dict get $params w]]
     set rows [dict get $layout rows]
     set height [dict get $layout height]
     set columns [dict get $layout columns]
 
-    # nets on the buses under (sources and drains) and above (gates) each row
+    # nets on the buses under (sources, drains, middles) and above (gates) each row
     set under_counts 0
     set over_counts 0
     set row_nets {}
@@ -87,6 +180,9 @@ proc gossamer::mirror {cell params} {
                 continue
             }
             lappend under [dict get $nets $letter drain]
+            if {[dict exists $nets $letter middle]} {
+                lappend under [dict get $nets $letter middle]
+            }
             lappend over [dict get $nets $letter gate]
         }
         set under [lsort -unique $under]
@@ -97,7 +193,7 @@ proc gossamer::mirror {cell params} {
     }
 
     start_cell ${cell}_unit
-    set unit [draw_mos_unit $device $w [internal [dict get $params l]] $fingers]
+    set unit [draw_mos_unit $device [internal [dict get $params w]] [dict get $strip gates] [dict get $strip roles]]
     start_cell $cell
 
     # row geometry relative to the row's diffusion bottom
@@ -124,18 +220,21 @@ proc gossamer::mirror {cell params} {
             dict lappend instances $letter $name
             place ${cell}_unit $name [expr {$x + [dict get $unit left]}] [expr {$y + [dict get $unit bottom]}]
 
-            if {$letter eq "D"} {
-                set drain S
-                set gate S
-            } else {
-                set drain [dict get $nets $letter drain]
+            # a dummy has every terminal on S
+            set role_nets {S S D S M S}
+            set gate S
+            if {$letter ne "D"} {
+                dict set role_nets D [dict get $nets $letter drain]
+                if {[dict exists $nets $letter middle]} {
+                    dict set role_nets M [dict get $nets $letter middle]
+                }
                 set gate [dict get $nets $letter gate]
             }
-            foreach column_x [dict get $unit sources] {
-                lappend taps [list under $row [expr {$x + $column_x}] [lsearch $under S] S]
-            }
-            foreach column_x [dict get $unit drains] {
-                lappend taps [list under $row [expr {$x + $column_x}] [lsearch $under $drain] $drain]
+            dict for {role places} [dict get $unit columns] {
+                set net [dict get $role_nets $role]
+                foreach column_x $places {
+                    lappend taps [list under $row [expr {$x + $column_x}] [lsearch $under $net] $net]
+                }
             }
             lappend taps [list over $row [expr {$x + [dict get $unit gate]}] [lsearch $over $gate] $gate]
         }
@@ -177,7 +276,6 @@ proc gossamer::mirror {cell params} {
     lassign [dict get $drawn inner] ix0 iy0 ix1 iy1
 
     # one metal3 trunk per net outside the ring, buses over the ring to it
-    set ports [mirror_ports [dict get $layout letters] $nets]
     set trunk_top [expr {$oy1 + 2 * $ring_gap + $trunk}]
     set index 0
     set half_trunk [expr {$trunk / 2}]
@@ -203,8 +301,9 @@ proc gossamer::mirror {cell params} {
     port_label B metal1 [list [expr {$middle - 20}] $oy0 [expr {$middle + 20}] $iy0] $index
     lappend ports B
 
-    set group [dict create name mirror device $device pattern $rows \
-        letters [dict get $layout letters] instances $instances unitcell ${cell}_unit nets $nets]
+    set group [dict create name $primitive device $device pattern $rows \
+        letters [dict get $layout letters] unit [dict get $strip kind] instances $instances \
+        unitcell ${cell}_unit nets $nets]
     set outline [set_outline $drawn]
     return [dict create ports $ports groups [list $group] ring $drawn outline $outline]
 }
@@ -280,9 +379,15 @@ proc gossamer::mirror_nets {letters diode gate} {
     return $nets
 }
 
-# Ports in order: drains by letter, gates that are no drain, source.
+# Ports in order: drains by letter, middle nodes by letter, gates that are
+# no drain, source.
 proc gossamer::mirror_ports {letters nets} {
-    set ports [lmap letter $letters {string cat D $letter}]
+    set ports [lmap letter $letters {dict get $nets $letter drain}]
+    foreach letter $letters {
+        if {[dict exists $nets $letter middle]} {
+            lappend ports [dict get $nets $letter middle]
+        }
+    }
     foreach letter $letters {
         set gate [dict get $nets $letter gate]
         if {$gate ni $ports} {
@@ -293,13 +398,14 @@ proc gossamer::mirror_ports {letters nets} {
     return $ports
 }
 
-# Draws one MOS unit in the edit cell: `fingers` gates of w x l (internal
-# units) with a source contact column at both ends and between every pair,
-# the gates joined by a poly strap above the diffusion with one contact in
-# the middle.  Returns the unit's geometry, with x from the left source
-# column's centre and y from the diffusion's bottom edge; left and bottom
-# are the corner of its bounding box.
-proc gossamer::draw_mos_unit {device w l fingers} {
+# Draws one MOS unit in the edit cell: gates of w x each length in `gates`
+# (internal units) between contact columns whose roles (S, D or M) are in
+# `roles`, one more than the gates, all gates joined by a poly strap above
+# the diffusion with one contact in the middle.  Returns the unit's
+# geometry, with x from the left column's centre and y from the diffusion's
+# bottom edge; left and bottom are the corner of its bounding box, and
+# columns holds the x of each role's columns.
+proc gossamer::draw_mos_unit {device w gates roles} {
     variable mos_rules
     variable mos_layers
     foreach key {contact sd_half diff_end li_end endcap strap_gap strap column pad} {
@@ -308,35 +414,37 @@ proc gossamer::draw_mos_unit {device w l fingers} {
     foreach key {gate diff contact} {
         set ${key}_layer [dict get $mos_layers $device $key]
     }
+    if {[llength $roles] != [llength $gates] + 1} {
+        error "draw_mos_unit: [llength $gates] gates need [expr {[llength $gates] + 1}] column roles, not [llength $roles]"
+    }
     set half [expr {$contact / 2}]
-    set finger_pitch [expr {$l + 2 * $sd_half}]
-    set pitch [expr {$fingers * $finger_pitch}]
+
+    # column centres, each gate between two of them
+    set places 0
+    foreach length $gates {
+        lappend places [expr {[lindex $places end] + $length + 2 * $sd_half}]
+    }
+    set pitch [lindex $places end]
 
     # diffusion, gates and the strap joining them
     paint_rect $diff_layer -$sd_half 0 [expr {$pitch + $sd_half}] $w
     set strap_bottom [expr {$w + $strap_gap}]
     set strap_top [expr {$strap_bottom + $strap}]
-    for {set finger 0} {$finger < $fingers} {incr finger} {
-        set gx [expr {$sd_half + $finger * $finger_pitch}]
-        paint_rect poly $gx -$endcap [expr {$gx + $l}] $strap_top
-        paint_rect $gate_layer $gx 0 [expr {$gx + $l}] $w
+    foreach length $gates cx [lrange $places 0 end-1] {
+        set gx [expr {$cx + $sd_half}]
+        paint_rect poly $gx -$endcap [expr {$gx + $length}] $strap_top
+        paint_rect $gate_layer $gx 0 [expr {$gx + $length}] $w
     }
     paint_rect poly $sd_half $strap_bottom [expr {$pitch - $sd_half}] $strap_top
 
-    # source and drain columns: contacts, li, mcon and metal1
-    set sources {}
-    set drains {}
-    for {set step 0} {$step <= $fingers} {incr step} {
-        set cx [expr {$step * $finger_pitch}]
+    # contact columns: contacts, li, mcon and metal1
+    set columns [dict create]
+    foreach cx $places role $roles {
         paint_rect $contact_layer [expr {$cx - $half}] $diff_end [expr {$cx + $half}] [expr {$w - $diff_end}]
         paint_rect locali [expr {$cx - $half}] [expr {$diff_end - $li_end}] [expr {$cx + $half}] [expr {$w - $diff_end + $li_end}]
         paint_rect viali [expr {$cx - $half}] $diff_end [expr {$cx + $half}] [expr {$w - $diff_end}]
         paint_rect metal1 [expr {$cx - $column / 2}] 0 [expr {$cx + $column / 2}] $w
-        if {$step % 2} {
-            lappend drains $cx
-        } else {
-            lappend sources $cx
-        }
+        dict lappend columns $role $cx
     }
 
     # gate contact in the middle of the strap, with li, mcon and a metal1 pad
@@ -352,5 +460,5 @@ proc gossamer::draw_mos_unit {device w l fingers} {
     lassign [box values] left bottom
     select clear
     return [dict create pitch $pitch left $left bottom $bottom top $strap_top \
-        sources $sources drains $drains gate $gx pad_bottom [expr {$gy - $half - 6}]]
+        columns $columns gate $gx pad_bottom [expr {$gy - $half - 6}]]
 }

@@ -2,8 +2,9 @@
 
 Analog layout on the open sky130A process kit. A Tcl library of Magic layout
 primitives draws matched cells from a parameter dict: guard rings, a 1:8
-PNP array with dummies and interdigitated and common-centroid MOS mirrors now,
-and a self-cascode pair, res_xhigh_po and cap_mim_m3_1 arrays next. From them come a
+PNP array with dummies, interdigitated and common-centroid MOS mirrors of
+plain or self-cascode units, and a self-cascode pair now, and res_xhigh_po
+and cap_mim_m3_1 arrays next. From them come a
 nanopower sub-1V PNP voltage reference (`nanoref`) and a 32.768 kHz Pierce
 crystal oscillator (`xosc32k`), neither of which is built yet.
 
@@ -28,8 +29,12 @@ package is used.
 ## Commands
 
     make        # draws every case into build/ and runs signoff on every configuration
-    make test   # the tcltest cases; ends with "N passed, N failed", non-zero on any failure
+    make test   # the tcltest cases; ends with "N passed, N failed, N listed misses", non-zero on any failure
     make lef    # copies the rebuilt LEF views over the committed ones
+
+A listed miss is a test case that is known to miss and is kept. `make test`
+prints each one with its figure above the count, and it does not fail the
+run. A listed case whose script cannot run fails like any other.
 
 Extractions that the tests run work on a flattened copy of the cell under
 `build/`, because Magic writes a `.ext` beside every subcell, kit cells
@@ -65,6 +70,9 @@ CI runs `.ci/run`, which installs the Debian packages, checks the tools, runs
     primitive mirror
     params {device sky130_fd_pr__pfet_01v8 w 2 l 4 fingers 2 pattern {DABBAD DBAABD} diode A gate common ring ntap}
 
+    primitive scm
+    params {device sky130_fd_pr__nfet_01v8 w 1 l_bottom 8 l_top 2 fingers_bottom 2 fingers_top 6 units 2 ring ptap}
+
 Ring kinds are `ptap`, `ptap2`, `ntap` and `ntap2` (one or two contact rows).
 A ring's box is its opening, and an opening that the ring's layers cannot
 span is refused: a ptap ring needs sides of 0.27 um or more, a metal1 hole of
@@ -74,4 +82,5 @@ have or a device value that is not a plain name, a size off the 5 nm grid or
 under the kit's minimum, a pattern of unequal rows or with a border that is
 not all `D`, and a pattern of two or more rows whose letters do not share one
 centroid are refused with an error naming the key or row, before anything is
-drawn. The mirror's keys are described in `doc/prims.md`.
+drawn. The keys of `mirror` (with plain or self-cascode units) and `scm` are
+described in `doc/prims.md`.

@@ -5,21 +5,25 @@ by `signoff run signoff/prims.toml` (corners tt 27 C, ss -40 C with resistors
 and capacitors high, ff 125 C with them low, all at 1.8 V).
 
 The PNP figures below come from these runs on 2026-12-24 and the mirror
-figures from the same runs on 2026-12-25, at the tree this file
-was committed with:
+figures from the same runs on 2026-12-25, at the commits that added those
+primitives. The self-cascode figures come from the same runs on 2026-12-25
+at the tree this file was committed with, which draws the mirror cases
+exactly as before (the same `.mag` files apart from their time stamps, and
+the same LEF):
 
 - run A: `make` (which ends in `signoff run signoff/prims.toml`), read from
   its printed rows and figures. These are the judged rows, on the extracted
   netlists.
 - run B: `signoff sim signoff/prims.toml BENCH --corner C --samples 20`, and
-  the same with `--schematic`, for each bench and corner, read from the
-  printed lines.
+  the same with `--schematic`, for each bench and corner (the self-cascode
+  pairs without samples), read from the printed lines.
 - run C: `signoff sim signoff/prims.toml BENCH --corner tt --schematic
   --samples 300` for each bench.
 - run D: `make test`, whose `tests/pnp_slope.test` prints the 1:7 slope,
   the hand sigmas next to the simulated ones, and the slopes of the model
-  card copies, and whose `tests/mirror_match.test` prints the mirrors' hand
-  and simulated sigmas.
+  card copies. `tests/mirror_match.test` prints the mirrors' hand and
+  simulated sigmas, and `tests/scm_rout.test` the self-cascode pairs against
+  the ACM expression.
 
 ## pnp_array and pnp_array_w3p40: 1:8 PNP array with dummies
 
@@ -279,6 +283,139 @@ times it (run D):
 | mirror_1to4 | 5.456 | 1.929 mV | 32 and 128 um2 | 19.73 /V | 2.13 % | 1.94 % |
 | mirror_two_gates, F against E | 10.89 | 1.925 mV | 128 and 128 um2 | 17.36 /V | 2.36 % | 2.39 % |
 | mirror_two_gates, B against A | 10.89 | 1.925 mV | 128 and 128 um2 | 17.36 /V | 2.36 % | 1.99 % |
+
+## Self-cascode units and the scm pair
+
+A self-cascode unit is a bottom device in triode and a top device in
+saturation of one type on one gate. The top's source is the bottom's drain,
+the middle node `M`. Both are drawn in one diffusion under one poly strap, as
+`S M .. M D M .. M S`: half the bottom fingers run from each outer source
+column to a middle column, and the top fingers lie between the two middle
+columns. The bottom's halves flank the top on both sides, so the bottom and
+the top each have their centroid on the unit's centre, and whatever pattern
+holds the units common-centroid holds the bottoms and the tops alike. The
+outer source columns are shared with the neighbouring units, as in a plain
+mirror.
+
+`mirror` with `unit scm` makes each letter a self-cascode unit. It takes
+`l_bottom` and `l_top` in place of `l`, and `fingers_bottom` and
+`fingers_top` in place of `fingers`:
+
+| Key | Meaning | Default |
+|-----|---------|---------|
+| `unit` | `mos` (a plain device) or `scm` | `mos` |
+| `l_bottom`, `l_top` | gate length of the bottom and the top fingers in um | required with `scm` |
+| `fingers_bottom` | bottom fingers per unit, twice an odd number (2, 6, 10 ...) so that each half runs from a source to a middle node | 2 |
+| `fingers_top` | top fingers per unit, even | 2 |
+
+Every finger is `w` wide. Each letter gets a middle-node port `M<letter>`
+after the drain ports, so the reference's source group (`scm_sources`) has
+the ports `DA DB DC DE DF MA MB MC ME MF GA S B`. A diode letter ties its gate
+to its top drain.
+
+`scm` draws one self-cascode pair: `units` self-cascode units in one row
+(`DAAD` for two) between dummy units, inside a ring. It shares the unit cell
+and all drawing with `mirror`. The bottom is `units x fingers_bottom` fingers
+of `w` by `l_bottom`, the top `units x fingers_top` fingers of `w` by `l_top`.
+
+| Key | Meaning | Default |
+|-----|---------|---------|
+| `device`, `w`, `l_bottom`, `l_top`, `fingers_bottom`, `fingers_top`, `ring` | as for `mirror` with `unit scm` | |
+| `units` | self-cascode units in the row | 2 |
+
+| Pin | Layer | Use |
+|-----|-------|-----|
+| `G` | metal3 | the shared gate |
+| `D` | metal3 | the top device's drain |
+| `M` | metal3 | the middle node |
+| `S` | metal3 | the bottom device's source, and the dummies |
+| `B` | metal1 | the ring: substrate for NMOS, nwell for PMOS |
+
+### Self-cascode cases and their figures
+
+| Case | Primitive, device | Unit | Units | Ports | Size and area (run A) |
+|------|-------------------|------|-------|-------|-----------------------|
+| scm_nmos | `scm`, nfet_01v8 | 2 bottom fingers 1 x 8 um around 6 top fingers 1 x 2 um | 2 (`DAAD`) | G D M S B | 127.1 x 7.8 um, 989.1 um2 |
+| scm_pmos | `scm`, pfet_01v8 | 2 bottom fingers 2 x 8 um around 6 top fingers 2 x 2 um | 2 (`DAAD`) | G D M S B | 127.6 x 9.3 um, 1191.9 um2 |
+| scm_sources | `mirror` with `unit scm`, pfet_01v8_lvt | 2 bottom fingers 1 x 20 um around 2 top fingers 1 x 2 um | A, B, C 10 each, E, F 2 each, 4 dummies | DA DB DC DE DF MA MB MC ME MF GA S B | 870.8 x 22.1 um, 19209 um2 |
+
+The pattern of `scm_sources` is `DABCABCAEBFCABCABCD DCBACBACFBEACBACBAD`,
+the second row the first reversed, so every letter's centroid is the group's
+centre. A, B and C are the reference's sources on GA, and E (diode) and F its
+clamp loads, at a fifth of a source's current (the plan's branch current near
+100 nA against a tail of 40 nA). All three cases are clean on the Magic and
+KLayout DRC decks and match their hand-written schematics in LVS (run A).
+
+Every size was first simulated at all nine corners of the combined library.
+pfet_01v8 fingers 1 um wide and 6 um or longer stop ngspice at ss with
+"Pclm is not positive", so the PMOS pair uses 2 um fingers.
+
+The pair benches (`benches/prims/scm_nmos.sp`, `scm_pmos.sp`) set each
+device's gate by a DC sweep so that it carries its current with 0.9 V across
+it, and read the output resistance from a 1 V AC source on the drain. The
+reference device is one kit transistor of the bottom's width and the two
+lengths summed (4 um by 10 um for NMOS, 8 um by 10 um for PMOS).
+`rout_ratio` is the pair's output resistance over that device's. signoff
+notes the two reference transistors as kit devices in no layout, which is
+what they are.
+
+The `scm_sources` bench forces 20 nA out of the diode-connected load E, ties
+GA to E's drain and holds the drains of A, B, C and F at E's drain voltage, so
+each source carries about 100 nA. `ab_err_pct` and `ac_err_pct` are B and C
+against A, `load_err_pct` is F against E.
+
+| Row | Limit | Schematic | Extracted | Worst corner | Run |
+|-----|-------|-----------|-----------|--------------|-----|
+| `scm_nmos_rout`, at 1 uA | at least 1.5 | 1.80 / 1.69 / 1.96 | 1.80 / 1.69 / 1.96 | ss_cold, 1.69 | A, B |
+| `scm_pmos_rout`, at 200 nA | at least 1.5 | 79.6 / 66.3 / 83.5 | 79.7 / 66.3 / 83.5 | ss_cold, 66.3 | A, B |
+| `scm_sources_ab`, B against A | -0.5 to 0.5 % | under 1e-6 % | under 1e-6 % | all alike | A, B |
+| `scm_sources_ab_sigma`, 20 samples at tt | at most 2.0 % | 1.03 % | 1.16 % | tt only | A, B |
+| `scm_sources_ac`, C against A | -0.5 to 0.5 % | under 1e-6 % | under 1e-6 % | all alike | A, B |
+| `scm_sources_ac_sigma` | at most 2.0 % | 1.12 % | 0.95 % | tt only | A, B |
+| `scm_sources_load`, F against E | -0.5 to 0.5 % | under 1e-6 % | under 1e-6 % | all alike | A, B |
+| `scm_sources_load_sigma` | at most 4.0 % | 1.94 % | 2.67 % | tt only | A, B |
+
+Figures given as three are at tt / ss_cold / ff_hot. The pair's output
+resistance at tt is 56.7 MOhm against 31.5 MOhm for NMOS and 8.0 GOhm against
+101 MOhm for PMOS, with the middle node 110 mV and 125 mV from the source.
+The 20-sample sigmas at ss_cold and ff_hot, which no row judges, are 1.45 and
+0.94 % (B against A), 1.18 and 0.77 % (C against A) and 3.32 and 2.16 % (F
+against E), extracted (run B).
+
+The `scm_sources` unit runs in weak inversion at these currents. E's
+source-gate voltage is 459 mV at tt, 678 mV at ss_cold and only 191 mV at
+ff_hot, under the 0.3 V that the plan asks of the clamp loads at the fast,
+hot corner, and a sigma near 1 % for one source against another is more than
+the reference's mismatch budget leaves for its MPC to MPA ratio. The case
+shows the group's shape and ratios. The reference's sizing chooses its own
+unit, with more gate area in stronger inversion, and bottom fingers longer
+than the kit's models allow (20 um for pfet_01v8_lvt) would need fingers in
+series, which `unit scm` does not draw yet.
+
+### Output resistance against the ACM
+
+In the ACM the bottom's drain and the top's source share one inversion
+charge at the middle node, so the top's source transconductance over the
+bottom's drain conductance is the ratio n of their specific currents, and
+the pair's output resistance is the top's own r_o times (1 + n).
+`tests/scm_rout.test` takes n as the models give it, the current of the top
+alone over the bottom alone, each saturated with its source on the pair's
+middle-node voltage, which takes in the different threshold and sheet
+current of the two lengths. It also measures the top's r_o alone and the
+small-signal ratio g_ms / g_md from a 1 mV step of the middle node. At tt
+(run D):
+
+| Case | Pair | Top alone r_o | n from the currents (drawn) | (1 + n) r_o | Pair over the expression | Small-signal g_ms / g_md |
+|------|------|---------------|-----------------------------|-------------|--------------------------|--------------------------|
+| scm_nmos | 56.7 MOhm | 6.72 MOhm | 8.28 (12.0) | 62.3 MOhm | 0.91 | 7.4 |
+| scm_pmos | 8042 MOhm | 271.2 MOhm | 13.68 (12.0) | 3980 MOhm | 2.02, a listed miss | 31.5 |
+
+The NMOS pair is within 0.7 to 1.4 of the expression, a band that a factor
+of 2 either way or n taken the wrong way round (1 + 1/n) falls outside. The
+PMOS pair reads twice the expression. Its bottom (pfet_01v8, 8 um long) has a
+drain conductance in triode about a quarter of what the ACM gives for its
+current, so the small-signal g_ms / g_md is 31.5 where n is 13.7. That case
+stays in the test as a listed miss.
 
 ## Guard rings
 
