@@ -78,6 +78,19 @@ proc letter_centroids {origins} {
     return $centroids
 }
 
+# the kit's combined model library, which signoff loads too
+proc kit_library {} {
+    return [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+}
+
+# a figure that ngspice printed as "name = value" in a run's output
+proc printed_figure {output figure run} {
+    if {![regexp "\\m$figure = (\[0-9.eE+-\]+)" $output -> value]} {
+        error "no $figure in the ngspice output of $run: $output"
+    }
+    return $value
+}
+
 proc read_text {path} {
     set handle [open $path]
     set text [read $handle]

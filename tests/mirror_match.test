@@ -154,7 +154,7 @@ proc gm_id_deck {bench letter} {
     set netlist [read_text tests/cases/$bench.spice]
     lassign [lindex [letter_fingers $netlist $letter] 0] name device
     set finger [string tolower "m.xdut.$name.m$device"]
-    set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set library [kit_library]
     set lines [split [read_text benches/prims/$bench.sp] "\n"]
     set deck "[lindex $lines 0]\n.lib $library tt\n.temp 27\n.param vdd=1.8\n$netlist\n"
     set probe "let gm_id = @$finger\[gm\] / @$finger\[id\]\nprint gm_id\n.endc"
@@ -172,9 +172,7 @@ proc direct_gm_id {bench letter} {
             dict set decks ${case}_$reference [gm_id_deck $case $reference]
         }
         dict for {name output} [run_ngspice_all $::match_folder $decks] {
-            if {![regexp {\mgm_id = ([0-9.eE+-]+)} $output -> value]} {
-                error "no gm_id in the ngspice output of $name: $output"
-            }
+            set value [printed_figure $output gm_id $name]
             regexp {^(.*)_([A-Z])$} $name -> case reference
             dict set ::gm_ids $case,$reference $value
         }

@@ -56,7 +56,7 @@ proc direct_dvbe {name netlist} {
         return [dict get $::direct_figures $name]
     }
     set bench [read_text benches/prims/pnp_dvbe.sp]
-    set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set library [kit_library]
     set control [file normalize benches/prims/pnp_dvbe.control]
     set lines [split $bench "\n"]
     set deck [lindex $lines 0]
@@ -64,10 +64,7 @@ proc direct_dvbe {name netlist} {
     append deck [string map [list ".include pnp_dvbe.control" ".include $control"] [join [lrange $lines 1 end] "\n"]]
     set output [run_ngspice $::folder $name $deck]
     foreach figure {dvbe_mv slope_uv_per_k} {
-        if {![regexp "\\m$figure = (\[0-9.eE+-\]+)" $output -> value]} {
-            error "no $figure in the ngspice output of $name: $output"
-        }
-        lappend figures $value
+        lappend figures [printed_figure $output $figure $name]
     }
     dict set ::direct_figures $name $figures
     return $figures
@@ -250,7 +247,7 @@ proc array_with {device cell q1 q2} {
 # returns the end-point slope of each from -40 to 125 C by name.  Variants
 # is a dict of name -> {cards q1 q2}.
 proc probe_slopes {device variants} {
-    set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set library [kit_library]
     set deck "probe_$device: dVBE slope of the 1:8 array on copies of the model card\n.lib $library tt\n.temp 27\n"
     set control ".control\ndc temp -40 125 5\nlet last = length(v(ea_[lindex [dict keys $variants] 0])) - 1\n"
     dict for {name variant} $variants {
@@ -263,10 +260,7 @@ proc probe_slopes {device variants} {
     set output [run_ngspice $::folder probe_$device $deck]
     set slopes [dict create]
     foreach name [dict keys $variants] {
-        if {![regexp "\\mslope_$name = (\[0-9.eE+-\]+)" $output -> value]} {
-            error "no slope_$name in the ngspice output of probe_$device: $output"
-        }
-        dict set slopes $name $value
+        dict set slopes $name [printed_figure $output slope_$name probe_$device]
     }
     return $slopes
 }

@@ -34,7 +34,7 @@ proc halves_deck {case vg vm} {
     } else {
         lassign [list 1.8 [expr {1.8 - $vm}] 0.9] bulk source drain
     }
-    set deck "$case halves at tt\n.lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt\n.temp 27\n"
+    set deck "$case halves at tt\n.lib [kit_library] tt\n.temp 27\n"
     append deck "Vb b 0 $bulk\nVm m 0 $source\nVg g 0 $vg\nVdt dt 0 dc $drain ac 1\nVdb db 0 $drain\n"
     append deck "Vmt mt 0 $source\n"
     foreach {name half drain_node source_node} {top top dt m bottom bottom db m triode bottom mt b} {
@@ -50,13 +50,6 @@ proc halves_deck {case vg vm} {
     append deck "alter vm dc = $source\nalter vmt dc = $source\n"
     append deck "ac lin 1 1 1\nlet ro_top_mohm = 1 / mag(i(vdt)) / 1e6\nprint ro_top_mohm\n.endc\n.end\n"
     return $deck
-}
-
-proc printed {output name} {
-    if {![regexp "\\m$name = (\[0-9.eE+-\]+)" $output -> value]} {
-        error "ngspice printed no $name: $output"
-    }
-    return $value
 }
 
 # the drawn specific-current ratio, top over bottom
@@ -85,8 +78,12 @@ test scm-acm-4 {a garbled r_o is refused} -body {
 } -returnCodes error -result {acm_scm_rout: ro_top must be a number of 0 or more, not '6.72M'}
 
 test scm-acm-5 {a missing printed figure is an error} -body {
-    printed "n_models = 8.28\n" ro_top_mohm
-} -returnCodes error -match glob -result {ngspice printed no ro_top_mohm*}
+    printed_figure "n_models = 8.28\n" ro_top_mohm scm_nmos
+} -returnCodes error -match glob -result {no ro_top_mohm in the ngspice output of scm_nmos*}
+
+test scm-acm-6 {a garbled printed figure is an error} -body {
+    printed_figure "ro_top_mohm = n/a\n" ro_top_mohm scm_nmos
+} -returnCodes error -match glob -result {no ro_top_mohm in the ngspice output of scm_nmos*}
 
 # The band of 0.7 to 1.4 holds the bench against the expression; a factor
 # of 2 either way or the sense of n swapped (1 + 1/n) falls outside it.
@@ -95,9 +92,9 @@ proc acm_check {case} {
     set rout [nominal_figure $output $case rout_pair_mohm]
     set halves [run_ngspice $::acm_folder $case [halves_deck $case \
         [nominal_figure $output $case vg_pair] [expr {[nominal_figure $output $case vm_mv] / 1000.0}]]]
-    set n [printed $halves n_models]
-    set ro_top [printed $halves ro_top_mohm]
-    set gain [printed $halves gain]
+    set n [printed_figure $halves n_models $case]
+    set ro_top [printed_figure $halves ro_top_mohm $case]
+    set gain [printed_figure $halves gain $case]
     set acm [acm_scm_rout $ro_top $n]
     set ratio [expr {$rout / $acm}]
     puts [format "%s at tt: pair %.1f MOhm, top alone %.2f MOhm, n %.2f (drawn %.1f), ACM %.1f MOhm, pair over ACM %.2f, small-signal g_ms/g_md %.1f" \
@@ -118,8 +115,8 @@ test scm-acm-nmos-1 {the NMOS pair's output resistance is the ACM cascode value 
     acm_check scm_nmos
 } -result {}
 
-# The pfet_01v8 bottom's drain conductance in triode reads about a quarter
-# of what its current gives in the ACM, so the pair's gain is twice the
+# In the pfet_01v8 pair the small-signal g_ms/g_md reads about 31 where the
+# currents give n near 14, so the pair's resistance is twice the
 # expression's.  The case stays in as a listed miss.
 listed_miss scm-acm-pmos-1 {the PMOS pair's output resistance is the ACM cascode value within 0.7 to 1.4} {
     acm_check scm_pmos

@@ -412,9 +412,10 @@ small-signal ratio g_ms / g_md from a 1 mV step of the middle node. At tt
 
 The NMOS pair is within 0.7 to 1.4 of the expression, a band that a factor
 of 2 either way or n taken the wrong way round (1 + 1/n) falls outside. The
-PMOS pair reads twice the expression. Its bottom (pfet_01v8, 8 um long) has a
-drain conductance in triode about a quarter of what the ACM gives for its
-current, so the small-signal g_ms / g_md is 31.5 where n is 13.7. That case
+PMOS pair reads twice the expression, because its small-signal g_ms / g_md
+is 31.5 where the currents give n = 13.7. The ACM takes the two as equal
+when the bottom's drain and the top's source share one inversion charge,
+which the kit's pfet_01v8 models at 8 um and 2 um do not hold. That case
 stays in the test as a listed miss.
 
 ## Guard rings
