@@ -3,10 +3,12 @@ Design review findings
 
 This table holds the findings of the review of the plan in gossamer-tiles
 architecture (O, L and B, with S from its round on the revised plan) and the
-four start-up and matching cases of a second review of the plan (8.1 to 8.4).
-Each row gives the failing case with its key numbers, its severity, the fix or
-the reason there is none, and the test or run that covers it. The second
-review gave no severities, so the ratings of 8.1 to 8.4 are our own.
+four start-up and matching cases of a second review of the plan (8.1 to 8.4),
+with the cases of a layout review of the landed mirrors and of the changed
+plan's stress rule (10.1 to 10.5). Each row gives the failing case with its
+key numbers, its severity, the fix or the reason there is none, and the test
+or run that covers it. The second review gave no severities, so the ratings
+of 8.1 to 8.4 are our own.
 
 .. list-table::
    :header-rows: 1
@@ -318,3 +320,72 @@ review gave no severities, so the ratings of 8.1 to 8.4 are our own.
      - Not built yet: the tail-current state check of the nanoref DC benches
        (op, temp, line), and the start-up runs of the nanoref psrr, noise and
        startup benches.
+   * - 10.1
+     - Each row of a mirror was one diffusion with a dummy unit at each end,
+       so a unit's distance to the diffusion ends depended on its column. In
+       ``mirror_nmos_id`` (``DABBAD``) the A units sit beside the end
+       dummies. The kit's models respond strongly to ``sa`` and ``sb`` (an
+       nfet_01v8 of 2/4 um at VGS = 0.6 V carries 0.286 uA at 0.3 um and
+       0.315 uA at 5 um), and Magic's extraction writes neither, so a 1:1
+       mirror of 2/4 um units in one row is off by 0.28 % at 5 uA and 0.54 %
+       at 20 nA where sign-off sees no error.
+     - serious
+     - Islands built. ``mirror`` takes ``diffusion row`` or ``unit``, and a
+       one-row pattern defaults to ``unit``, with every unit on its own island
+       0.27 um from the next. Cases ``mirror_nmos_island``,
+       ``mirror_pmos_island`` and ``scm_sources_island`` draw the devices of
+       ``mirror_nmos_id``, ``mirror_pmos_cc`` and ``scm_sources`` on islands,
+       clean in DRC and LVS, with the areas side by side in the primitives'
+       datasheet. ``mirror_nmos_id`` keeps its shared row for comparison.
+       Still planned: the stress study, which annotates each finger's ``sa``
+       and ``sb`` and reports the ratio error with and without stress.
+     - ``tests/mirror.test`` and ``tests/scm.test`` read the gap between
+       neighbouring units' diffusions from each drawn cell (0.27 um on
+       islands, a shared source column on a row) and the group's declared
+       diffusion kind. Not built yet: the stress study.
+   * - 10.2
+     - ``pattern::parse`` tested centroids only for two or more rows, so a
+       one-row ``DAAABBBD`` was drawn with the centroids of A and B 25.7 um
+       apart, and ``DAABBD`` too.
+     - serious
+     - One-row patterns take the same exact whole-number centroid test as
+       several rows. ``mirror_nmos_min`` is drawn as ``DABBAD`` in place of
+       ``DABABD``.
+     - ``tests/mirror.test`` refuses ``DABABD``, ``DABABABD``, ``DAABBD`` and
+       ``DAAABBBD`` naming ``pattern``, takes ``DABBAD``, ``DBBABBD`` and
+       ``DABCCBAD``, and draws ``DABBAD``, ``DABCCBAD`` and ``DBBABBD`` with
+       every letter on one centroid. ``tests/pattern.test`` refuses ``AABB``.
+   * - 10.3
+     - A looser one-row rule, centroids one unit apart so that ``ABAB`` could
+       be drawn, would have disagreed with the layout check, which demands
+       every centroid on the group centre within one grid unit
+       (``DABABD`` at 0.88 um pitch misses by 0.44 um), and loosening the
+       check would admit ``DABD``.
+     - serious
+     - The exact test holds for every pattern, so ``ABBA``, ``BBABB`` and
+       ``ABCCBA`` are drawn and ``ABAB`` is refused. The stress that ``ABBA``
+       carries on a shared row is what islands remove.
+     - The refusal tests of 10.2. Not built yet: the layout check and the
+       stress study.
+   * - 10.4
+     - The stress bound was judged at room temperature only. In weak
+       inversion the stress error grows as the temperature falls:
+       ``DDDABBADDD`` on shared diffusion at 20 nA gives 0.115 %, 0.091 %
+       and 0.069 % at -40, 27 and 125 C, and ``DABBAD`` 0.69 % at -40 C,
+       past the ratio rows' ±0.5 %.
+     - moderate
+     - Planned. The stress study runs at -40, 27 and 125 C at each case's
+       own current.
+     - Not built yet: the stress study.
+   * - 10.5
+     - A self-cascode unit's bottom and top cannot be stress-matched, because
+       their lengths differ and the bottom fingers sit at the island's ends.
+       In a ``scm_sources`` unit at 10 nA the middle node falls from 117.2 to
+       114.6 mV with stress, and with Vx held by the VFCM the current rises
+       by about 24 %, which no ratio bench reads.
+     - moderate
+     - Planned. The 0.1 % bound applies to ratios between letters of one
+       group, the stress study also runs the bias generator's current, and
+       the hand analysis carries the shift in the tail-current, tail-headroom
+       and supply-current budgets.
+     - Not built yet: the stress study and the hand analysis.

@@ -59,6 +59,59 @@ proc unit_origins {path} {
     return $origins
 }
 
+# Boxes of the given layers in a .mag's text, each as {layer x0 y0 x1 y1}
+# in the .mag's own units
+proc mag_rects {text layers} {
+    set rects {}
+    set layer ""
+    foreach line [split $text "\n"] {
+        if {[regexp {^<< (\S+) >>$} $line -> layer]} {
+            continue
+        }
+        if {$layer ni $layers || ![string match "rect *" $line]} {
+            continue
+        }
+        if {![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x0 y0 x1 y1]} {
+            error "unreadable box under << $layer >>: '$line'"
+        }
+        lappend rects [list $layer $x0 $y0 $x1 $y1]
+    }
+    return $rects
+}
+
+# x extent of the diffusion in a unit cell's .mag text, gates included
+proc unit_diffusion {text} {
+    set rects [mag_rects $text {ndiff ndiffc pdiff pdiffc nmos nmoslvt pmos pmoslvt pmoshvt}]
+    if {![llength $rects]} {
+        error "no diffusion in the unit cell"
+    }
+    set left [tcl::mathfunc::min {*}[lmap rect $rects {lindex $rect 1}]]
+    set right [tcl::mathfunc::max {*}[lmap rect $rects {lindex $rect 3}]]
+    return [list $left $right]
+}
+
+# Gaps between the diffusions of neighbouring units in every row of a
+# drawn group, in the .mag's units, from the unit cell and the unit origins
+# in the mag folder; a negative gap is an overlap.
+proc row_gaps {folder cell} {
+    lassign [unit_diffusion [read_text [file join $folder ${cell}_unit.mag]]] left right
+    set rows [dict create]
+    dict for {letter places} [unit_origins [file join $folder $cell.mag]] {
+        foreach place $places {
+            lassign $place x y
+            dict lappend rows $y $x
+        }
+    }
+    set gaps {}
+    dict for {y places} $rows {
+        set places [lsort -integer $places]
+        foreach here [lrange $places 0 end-1] there [lrange $places 1 end] {
+            lappend gaps [expr {$there - $here - ($right - $left)}]
+        }
+    }
+    return [lsort -unique -integer $gaps]
+}
+
 # each letter's mean origin, in Magic's units of the .mag
 proc letter_centroids {origins} {
     set centroids {}

@@ -14,9 +14,33 @@ test mirror-pattern-2 {a row without a dummy at its end is refused, naming the r
     gossamer::mirror unused [concat $nmos {pattern {DABBA}}]
 } -returnCodes error -result {mirror: key 'pattern': pattern row 1 'DABBA' must start and end with a dummy}
 
-test mirror-pattern-3 {a one-row interdigitated pattern needs no common centroid} -body {
-    dict get [gossamer::pattern::parse DABABD 0 1] counts
-} -result {D 2 A 2 B 2}
+test mirror-pattern-3 {a one-row alternating pattern is refused, naming the key} -body {
+    gossamer::mirror unused [concat $nmos {pattern DABABD}]
+} -returnCodes error -result {mirror: key 'pattern': pattern letters do not share one centroid: A at column 2, row 0, B at column 3, row 0}
+
+foreach {pattern centroids} {
+    DABABABD {A at column 3, row 0, B at column 4, row 0}
+    DAABBD   {A at column 1.5, row 0, B at column 3.5, row 0}
+    DAAABBBD {A at column 2, row 0, B at column 5, row 0}
+} {
+    test mirror-pattern-row-$pattern "one row $pattern is refused, naming the key" -body {
+        gossamer::mirror unused [concat $nmos [list pattern $pattern]]
+    } -returnCodes error -result "mirror: key 'pattern': pattern letters do not share one centroid: $centroids"
+}
+
+foreach {pattern counts} {
+    DABBAD   {D 2 A 2 B 2}
+    DBBABBD  {D 2 B 4 A 1}
+    DABCCBAD {D 2 A 2 B 2 C 2}
+} {
+    test mirror-pattern-row-$pattern "one row $pattern is symmetric and taken" -body {
+        dict get [gossamer::pattern::parse $pattern 0 1] counts
+    } -result $counts
+}
+
+test mirror-diffusion-1 {a diffusion kind other than row or unit is refused, naming the key} -body {
+    gossamer::mirror unused [concat $nmos {pattern DABBAD diffusion shared}]
+} -returnCodes error -result {mirror: key 'diffusion' takes row or unit, not 'shared'}
 
 test mirror-device-1 {a garbled device name is refused, naming the key} -body {
     gossamer::mirror unused {device {-glob *} w 1 l 1 pattern DABBAD ring ptap}
@@ -83,6 +107,14 @@ test mirror-ports-3 {common gates with no diode join in one port G} -body {
     gossamer::mirror_ports {A B C} [gossamer::mirror_nets {A B C} {} common]
 } -result {DA DB DC G S}
 
+test mirror-ports-5 {one letter on gate common has the port G} -body {
+    gossamer::mirror_ports {A} [gossamer::mirror_nets {A} {} common]
+} -result {DA G S}
+
+test mirror-ports-6 {one written gate group with no diode is named G and its first letter} -body {
+    gossamer::mirror_ports {A B C} [gossamer::mirror_nets {A B C} {} BCA]
+} -result {DA DB DC GB S}
+
 test mirror-ports-4 {two gate nets, the second on a diode's drain} -body {
     set nets [gossamer::mirror_nets {A B C E F} E {ABC EF}]
     list [dict get $nets C gate] [dict get $nets F gate] [gossamer::mirror_ports {A B C E F} $nets]
@@ -96,6 +128,11 @@ foreach {case ports} {
     mirror_1to4         {DA metal3 DB metal3 S metal3 B metal1}
     mirror_two_gates    {DA metal3 DB metal3 DC metal3 DE metal3 DF metal3 GA metal3 S metal3 B metal1}
     mirror_pair_hvt_min {DA metal3 DB metal3 GA metal3 GB metal3 S metal3 B metal1}
+    mirror_nmos_min     {DA metal3 DB metal3 S metal3 B metal1}
+    mirror_nmos_island  {DA metal3 DB metal3 S metal3 B metal1}
+    mirror_pmos_island  {DA metal3 DB metal3 S metal3 B metal1}
+    mirror_gate_common  {DA metal3 G metal3 S metal3 B metal1}
+    mirror_gate_group   {DA metal3 DB metal3 DC metal3 GB metal3 S metal3 B metal1}
 } {
     set run [file join $folder $case]
     test mirror-draw-$case-1 "$case is drawn with its ports labelled on metal" -body {
@@ -131,6 +168,75 @@ test mirror-draw-centroid-4 {the interdigitated mirror places its units one pitc
     }
     lsort -unique -integer $steps
 } -result {0 1716}
+
+# islands stand 0.27 um apart (difftap.3); units on a shared row overlap on
+# their outer source column, 0.29 um wide
+foreach {case gap} {
+    mirror_nmos_island 54
+    mirror_pmos_island 54
+    mirror_nmos_min    54
+    mirror_gate_common 54
+    mirror_gate_group  54
+    mirror_nmos_id     -58
+    mirror_pmos_cc     -58
+} {
+    test mirror-island-$case "$case: neighbouring units' diffusions stand $gap apart in every row" -body {
+        row_gaps [file join $folder $case mag] $case
+    } -result $gap
+}
+
+foreach {case diffusion} {
+    mirror_nmos_min    unit
+    mirror_gate_group  unit
+    mirror_nmos_id     row
+    mirror_pmos_cc     row
+    mirror_pmos_island unit
+} {
+    test mirror-island-kind-$case "$case declares its group drawn on diffusion '$diffusion'" -body {
+        dict get [lindex [dict get [read_text [file join $folder $case mag $case.drawn]] groups] 0] diffusion
+    } -result $diffusion
+}
+
+test mirror-island-reader-1 {the diffusion extent is the same whichever box comes first} -body {
+    set first "<< ndiff >>\nrect -29 0 29 400\nrect 800 0 900 400\n<< nmos >>\nrect 29 -10 829 400\n"
+    set second "<< nmos >>\nrect 29 -10 829 400\n<< ndiff >>\nrect 800 0 900 400\nrect -29 0 29 400\n"
+    list [unit_diffusion $first] [unit_diffusion $second]
+} -result {{-29 900} {-29 900}}
+
+test mirror-island-reader-2 {a unit cell with no diffusion is an error} -body {
+    unit_diffusion "<< poly >>\nrect 0 0 10 10\n"
+} -returnCodes error -result {no diffusion in the unit cell}
+
+test mirror-island-reader-3 {a garbled box is an error} -body {
+    unit_diffusion "<< ndiff >>\nrect 0 0 10\n"
+} -returnCodes error -result {unreadable box under << ndiff >>: 'rect 0 0 10'}
+
+test mirror-island-reader-4 {a missing unit cell is an error} -body {
+    row_gaps [file join $folder nokit] nokit
+} -returnCodes error -match glob -result {couldn't open *nokit_unit.mag*}
+
+foreach {case letters} {mirror_nmos_min 2 mirror_gate_group 3} {
+    test mirror-draw-row-centroid-$case "$case: the letters of one row share one centroid as drawn" -body {
+        set centroids [letter_centroids [unit_origins [file join $folder $case mag $case.mag]]]
+        list [dict size $centroids] [llength [lsort -unique [dict values $centroids]]]
+    } -result [list $letters 1]
+}
+
+test mirror-draw-row-centroid-DBBABBD {one row DBBABBD is drawn with A and B on one centroid} -body {
+    set run [file join $folder row_1to4]
+    file mkdir $run
+    set path [file join $run row_1to4.dict]
+    set handle [open $path w]
+    puts $handle {primitive mirror
+params {device sky130_fd_pr__nfet_01v8 w 1 l 1 pattern DBBABBD diode A gate common}}
+    close $handle
+    lassign [draw_case $path [file join $run build]] status output
+    if {$status} { error $output }
+    set origins [unit_origins [file join $run build mag row_1to4.mag]]
+    list [llength [dict get $origins A]] [llength [dict get $origins B]] \
+        [expr {[dict get [letter_centroids $origins] A] eq [dict get [letter_centroids $origins] B]}] \
+        [row_gaps [file join $run build mag] row_1to4]
+} -result {1 4 1 54}
 
 test mirror-origins-1 {a .mag with no unit is an error} -body {
     unit_origins tests/fixtures/no_units.mag

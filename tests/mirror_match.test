@@ -161,6 +161,28 @@ proc gm_id_deck {bench letter} {
     return [append deck [string map [list .endc $probe] [join [lrange $lines 1 end] "\n"]]]
 }
 
+# the upper limit of a row, as signoff prints it beside the row's figure
+proc row_max {output row} {
+    if {![regexp "row $row, \[^\\n\]*\\((?:at least \[^,)\]*, )?at most (\[0-9.eE+-\]+)\\)" $output -> limit]
+            || ![string is double -strict $limit]} {
+        error "no upper limit of row $row in the output: $output"
+    }
+    return $limit
+}
+
+# "" when a hand sigma lies within a row's upper limit, else the miss
+proc hand_sigma_margin {hand limit} {
+    foreach value [list $hand $limit] {
+        if {![string is double -strict $value]} {
+            error "hand_sigma_margin: '$value' is no number"
+        }
+    }
+    if {$hand <= $limit} {
+        return ""
+    }
+    return "hand sigma $hand % is past the row's limit of $limit %"
+}
+
 # gm/Id at the bench's operating point.  The first call runs every case's
 # reference letter side by side, as each run spends about 5 s loading the
 # kit's library.
@@ -271,6 +293,30 @@ test mirror-figure-2 {a mismatch line without the figure's sigma is an error} -b
     sigma_figure "mirror_1to4 tt mismatch: ratio_err_pct=-4.7375..3.0368" mirror_1to4 ratio_err_pct
 } -returnCodes error -match glob -result {no mismatch sigma of ratio_err_pct*}
 
+test mirror-figure-4 {a row that signoff did not print is an error} -body {
+    row_max "row mirror_1to4_ratio, met on the schematic: 8.3e-10 % (at least -0.5, at most 0.5) at tt" mirror_1to4_sigma
+} -returnCodes error -match glob -result {no upper limit of row mirror_1to4_sigma*}
+
+test mirror-figure-5 {a row printed without its upper limit is an error} -body {
+    row_max "row mirror_1to4_sigma, met on the schematic: 1.94 % (at most two) at tt" mirror_1to4_sigma
+} -returnCodes error -match glob -result {no upper limit of row mirror_1to4_sigma*}
+
+test mirror-figure-6 {the upper limit of a row with two limits} -body {
+    row_max "row mirror_1to4_ratio, met on the schematic: 8.3e-10 % (at least -0.5, at most 0.5) at tt" mirror_1to4_ratio
+} -result 0.5
+
+test mirror-margin-1 {a hand sigma just past the limit is a miss} -body {
+    hand_sigma_margin 2.0001 2
+} -result {hand sigma 2.0001 % is past the row's limit of 2 %}
+
+test mirror-margin-2 {a hand sigma at or just under the limit is within it} -body {
+    list [hand_sigma_margin 2.0 2] [hand_sigma_margin 1.9999 2]
+} -result {{} {}}
+
+test mirror-margin-3 {a hand sigma that is no number is an error} -body {
+    hand_sigma_margin 2.1x 2
+} -returnCodes error -result {hand_sigma_margin: '2.1x' is no number}
+
 test mirror-figure-3 {a bench that signoff does not know is an error} -body {
     bench_output nokit_mirror 0
 } -returnCodes error -match glob -result {signoff sim nokit_mirror failed*}
@@ -281,15 +327,15 @@ test mirror-figure-3 {a bench that signoff does not know is an error} -body {
 # 0.7 to 1.4, about 2.2 standard errors either way in log, passes a good
 # estimate and refuses a factor of 2.
 set match_cases {
-    mirror_nmos_id   ratio_err_pct  A B
-    mirror_pmos_cc   ratio_err_pct  A B
-    mirror_1to4      ratio_err_pct  A B
-    mirror_two_gates ratio_err_pct  E F
-    mirror_two_gates source_err_pct A B
+    mirror_nmos_id   ratio_err_pct  A B mirror_nmos_id_sigma
+    mirror_pmos_cc   ratio_err_pct  A B mirror_pmos_cc_sigma
+    mirror_1to4      ratio_err_pct  A B mirror_1to4_sigma
+    mirror_two_gates ratio_err_pct  E F mirror_two_gates_sigma
+    mirror_two_gates source_err_pct A B mirror_two_gates_sources_sigma
 }
-set match_references [lsort -unique [lmap {bench - reference -} $match_cases {list $bench $reference}]]
+set match_references [lsort -unique [lmap {bench - reference - -} $match_cases {list $bench $reference}]]
 
-foreach {bench figure reference output} $match_cases {
+foreach {bench figure reference output row} $match_cases {
     test mirror-nominal-$bench-$figure "$bench: $figure at tt is within 0.01 % of zero" -body {
         set nominal [nominal_figure [bench_output $bench 20] $bench $figure]
         expr {abs($nominal) < 0.01 ? "near zero" : "$nominal %"}
@@ -305,4 +351,19 @@ foreach {bench figure reference output} $match_cases {
         set ratio [expr {$simulated / [dict get $hand sigma_pct]}]
         expr {$ratio > 0.7 && $ratio < 1.4 ? "within" : "$simulated against [dict get $hand sigma_pct]"}
     } -result within
+}
+
+# The hand sigma is the expected sigma, so a row whose limit it passes is
+# met only by the draw of its fixed samples, and more samples would miss it.
+foreach {bench figure reference output row} $match_cases {
+    set script [list apply {{bench reference output row} {
+        set hand [format %.3f [dict get [hand_ratio_sigma $bench $reference $output] sigma_pct]]
+        return [hand_sigma_margin $hand [row_max [bench_output $bench 20] $row]]
+    }} $bench $reference $output $row]
+    set description "$bench: the hand sigma of $figure lies within the limit of $row"
+    if {$row eq "mirror_1to4_sigma"} {
+        listed_miss mirror-margin-$row $description $script
+    } else {
+        test mirror-margin-$row $description -body $script -result {}
+    }
 }

@@ -14,9 +14,9 @@ test pattern-3 {unit positions are column and row, row 0 on top} -body {
     dict get [gossamer::pattern::parse {DABD DBAD}] units A
 } -result {{1 0} {2 1}}
 
-test pattern-4 {an off-centre letter has its own centroid} -body {
-    dict get [gossamer::pattern::parse {AABB}] centroids
-} -result {A {0.5 0.0} B {2.5 0.0}}
+test pattern-4 {one row with its letters side by side is refused} -body {
+    gossamer::pattern::parse {AABB}
+} -returnCodes error -result {pattern letters do not share one centroid: A at column 0.5, row 0, B at column 2.5, row 0}
 
 test pattern-5 {rows of unequal length are refused, naming the row} -body {
     gossamer::pattern::parse {BBB BA BBB}
@@ -50,9 +50,9 @@ test pattern-12 {a row that does not end in a dummy is refused where dummies are
     gossamer::pattern::parse {DDDDD DBBBD DBABB DBBBD DDDDD} 1
 } -returnCodes error -result {pattern row 3 'DBABB' must start and end with a dummy}
 
-test pattern-13 {the same row without a border rule is taken} -body {
-    dict get [gossamer::pattern::parse {DBABB}] counts
-} -result {D 1 B 3 A 1}
+test pattern-13 {a row that does not end in a dummy is taken without a border rule} -body {
+    dict get [gossamer::pattern::parse {BBABB}] counts
+} -result {B 4 A 1}
 
 test pattern-14 {the 5x5 array has 16 dummies} -body {
     dict get [gossamer::pattern::parse {DDDDD DBBBD DBABD DBBBD DDDDD} 1] counts D

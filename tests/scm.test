@@ -74,14 +74,9 @@ test scm-ports-1 {self-cascode letters get a middle-node port after the drains} 
 # Gate boxes of a unit cell by length, in the .mag's own units
 proc unit_gates {path} {
     set gates [dict create]
-    set layer ""
-    foreach line [split [read_text $path] "\n"] {
-        if {[regexp {^<< (\S+) >>$} $line -> layer]} {
-            continue
-        }
-        if {$layer in {nmos pmos nmoslvt pmoslvt pmoshvt} && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x0 y0 x1 y1]} {
-            dict lappend gates [expr {$x1 - $x0}] [expr {($x0 + $x1) / 2.0}]
-        }
+    foreach rect [mag_rects [read_text $path] {nmos pmos nmoslvt pmoslvt pmoshvt}] {
+        lassign $rect - x0 y0 x1 y1
+        dict lappend gates [expr {$x1 - $x0}] [expr {($x0 + $x1) / 2.0}]
     }
     if {[dict size $gates] == 0} {
         error "$path: no gate found"
@@ -99,6 +94,7 @@ foreach {case ports} {
     scm_nmos    {G metal3 D metal3 M metal3 S metal3 B metal1}
     scm_pmos    {G metal3 D metal3 M metal3 S metal3 B metal1}
     scm_sources {DA metal3 DB metal3 DC metal3 DE metal3 DF metal3 MA metal3 MB metal3 MC metal3 ME metal3 MF metal3 GA metal3 S metal3 B metal1}
+    scm_sources_island {DA metal3 DB metal3 DC metal3 DE metal3 DF metal3 MA metal3 MB metal3 MC metal3 ME metal3 MF metal3 GA metal3 S metal3 B metal1}
 } {
     test scm-draw-$case-1 "$case is drawn with its ports labelled on metal" -body {
         lassign [draw_case tests/cases/$case.dict [file join $folder $case]] status output
@@ -116,12 +112,21 @@ foreach {case bottom top} {scm_nmos 1600 400 scm_sources 4000 400} {
     } -result {2 1 2}
 }
 
-test scm-draw-centroid-1 {the five letters of the source group share one centroid as drawn} -body {
-    set origins [unit_origins [file join $folder scm_sources mag scm_sources.mag]]
-    set centroids [letter_centroids $origins]
-    list [lmap letter {A B C E F D} {llength [dict get $origins $letter]}] \
-        [llength [lsort -unique [dict values $centroids]]]
-} -result {{10 10 10 2 2 4} 1}
+foreach case {scm_sources scm_sources_island} {
+    test scm-draw-centroid-$case "$case: the five letters of the source group share one centroid as drawn" -body {
+        set origins [unit_origins [file join $folder $case mag $case.mag]]
+        set centroids [letter_centroids $origins]
+        list [lmap letter {A B C E F D} {llength [dict get $origins $letter]}] \
+            [llength [lsort -unique [dict values $centroids]]]
+    } -result {{10 10 10 2 2 4} 1}
+}
+
+# islands 0.27 um apart, or a shared source column 0.29 um wide
+foreach {case gap} {scm_sources_island 54 scm_sources -58 scm_nmos -58} {
+    test scm-island-$case "$case: neighbouring units' diffusions stand $gap apart in every row" -body {
+        row_gaps [file join $folder $case mag] $case
+    } -result $gap
+}
 
 test scm-gates-1 {a unit cell with no gate is an error} -body {
     unit_gates tests/fixtures/no_units.mag

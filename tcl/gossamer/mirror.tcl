@@ -1,12 +1,12 @@
-# Current mirror: rows of equal MOS units sharing source diffusion, a letter
-# per unit as the pattern places them, dummies at the row ends, and a guard
-# ring around the group.  Each unit is one subcell with its sources at both
-# ends, so neighbours overlap on a source column.  A unit is a plain device
-# or a self-cascode pair, whose bottom device flanks the top device on both
-# sides, so bottoms and tops share the unit's centre.  Sources, drains and
-# middle nodes are taken down on metal1 to metal2 buses under each row, gates
-# up to buses above it, and every bus climbs over the ring to a metal3 trunk
-# per net.
+# Current mirror: rows of equal MOS units, a letter per unit as the pattern
+# places them, dummies at the row ends, and a guard ring around the group.
+# Each unit is one subcell with its sources at both ends, so neighbours on
+# shared diffusion overlap on a source column, while units on islands stand
+# one diffusion spacing apart.  A unit is a plain device or a self-cascode
+# pair, whose bottom device flanks the top device on both sides, so bottoms
+# and tops share the unit's centre.  Sources, drains and middle nodes are
+# taken down on metal1 to metal2 buses under each row, gates up to buses
+# above it, and every bus climbs over the ring to a metal3 trunk per net.
 
 namespace eval gossamer {
     # unit geometry in internal units: contact, gate edge to the centre of a
@@ -35,6 +35,7 @@ namespace eval gossamer {
 
 proc gossamer::mirror {cell params} {
     set params [mos_group_ring $params]
+    set asked $params
     set unit mos
     if {![catch {dict exists $params unit} given] && $given} {
         set unit [dict get $params unit]
@@ -60,6 +61,7 @@ proc gossamer::mirror {cell params} {
     dict set rules gate {kind free default separate}
     dict set rules ring {kind ring taps {ptap ntap}}
     dict set rules unit {kind free default mos}
+    dict set rules diffusion {kind free default row}
     set params [check_params mirror $params $rules]
     mos_ring_polarity mirror $params
 
@@ -74,6 +76,15 @@ proc gossamer::mirror {cell params} {
     }
     set layout [pattern::parse [dict get $params pattern] 0 1]
     set letters [dict get $layout letters]
+
+    # on one shared row a symmetric pattern leaves some letters nearer the
+    # diffusion ends, so one row takes islands unless told otherwise
+    if {![dict exists $asked diffusion] && [dict get $layout height] == 1} {
+        dict set params diffusion unit
+    }
+    if {[dict get $params diffusion] ni {row unit}} {
+        error "mirror: key 'diffusion' takes row or unit, not '[dict get $params diffusion]'"
+    }
     set nets [mirror_nets $letters [dict get $params diode] [dict get $params gate]]
     if {$unit eq "scm"} {
         foreach letter $letters {
@@ -166,6 +177,7 @@ proc gossamer::draw_mos_group {cell primitive params layout nets strip ports} {
     set rows [dict get $layout rows]
     set height [dict get $layout height]
     set columns [dict get $layout columns]
+    set diffusion [expr {[dict exists $params diffusion] ? [dict get $params diffusion] : "row"}]
 
     # nets on the buses under (sources, drains, middles) and above (gates) each row
     set under_counts 0
@@ -196,9 +208,17 @@ proc gossamer::draw_mos_group {cell primitive params layout nets strip ports} {
     set unit [draw_mos_unit $device [internal [dict get $params w]] [dict get $strip gates] [dict get $strip roles]]
     start_cell $cell
 
-    # row geometry relative to the row's diffusion bottom
+    # row geometry relative to the row's diffusion bottom; units on islands
+    # stand apart by the diffusion spacing, units on a shared row overlap on
+    # their outer source column
     set top [dict get $unit top]
     set pitch [dict get $unit pitch]
+    if {$diffusion eq "unit"} {
+        lassign [dict get $unit diffusion] diff_left diff_right
+        set step [expr {$diff_right - $diff_left + [internal [rule difftap.3]]}]
+    } else {
+        set step $pitch
+    }
     set under_first [expr {-[dict get $unit bottom] + $bus_gap + $half_bus}]
     set over_first [expr {$top + $bus_gap + $half_bus}]
     set span [expr {$over_first + ($over_counts - 1) * $bus_pitch + $half_bus \
@@ -215,7 +235,7 @@ proc gossamer::draw_mos_group {cell primitive params layout nets strip ports} {
         lassign [lindex $row_nets $row] under over
         for {set column 0} {$column < $columns} {incr column} {
             set letter [string index $word $column]
-            set x [expr {$column * $pitch}]
+            set x [expr {$column * $step}]
             set name ${letter}_[expr {[dict exists $instances $letter] ? [llength [dict get $instances $letter]] : 0}]
             dict lappend instances $letter $name
             place ${cell}_unit $name [expr {$x + [dict get $unit left]}] [expr {$y + [dict get $unit bottom]}]
@@ -267,7 +287,7 @@ proc gossamer::draw_mos_group {cell primitive params layout nets strip ports} {
 
     # ring around the rows and their buses
     set left [expr {[dict get $unit left] - 20}]
-    set right [expr {$columns * $pitch - [dict get $unit left] + 20}]
+    set right [expr {($columns - 1) * $step + $pitch - [dict get $unit left] + 20}]
     set bottom [expr {$base - $under_first - ($under_counts - 1) * $bus_pitch - 42}]
     set top_edge [expr {$base + ($height - 1) * $row_pitch + $over_first + ($over_counts - 1) * $bus_pitch + 42}]
     set drawn [draw_ring [dict get $params ring] [grow [list $left $bottom $right $top_edge] $ring_gap] \
@@ -303,7 +323,7 @@ proc gossamer::draw_mos_group {cell primitive params layout nets strip ports} {
 
     set group [dict create name $primitive device $device pattern $rows \
         letters [dict get $layout letters] unit [dict get $strip kind] instances $instances \
-        unitcell ${cell}_unit nets $nets]
+        unitcell ${cell}_unit nets $nets diffusion $diffusion step $step]
     set outline [set_outline $drawn]
     return [dict create ports $ports groups [list $group] ring $drawn outline $outline]
 }
@@ -367,7 +387,7 @@ proc gossamer::mirror_nets {letters diode gate} {
         }
         if {[llength $joined] == 1} {
             set gate_net D[lindex $joined 0]
-        } elseif {[llength $groups] == 1 && [llength $group] > 1} {
+        } elseif {$gate eq "common"} {
             set gate_net G
         } else {
             set gate_net G[lindex $group 0]
@@ -403,8 +423,9 @@ proc gossamer::mirror_ports {letters nets} {
 # `roles`, one more than the gates, all gates joined by a poly strap above
 # the diffusion with one contact in the middle.  Returns the unit's
 # geometry, with x from the left column's centre and y from the diffusion's
-# bottom edge; left and bottom are the corner of its bounding box, and
-# columns holds the x of each role's columns.
+# bottom edge; left and bottom are the corner of its bounding box, columns
+# holds the x of each role's columns, and diffusion the x extent of the
+# diffusion.
 proc gossamer::draw_mos_unit {device w gates roles} {
     variable mos_rules
     variable mos_layers
@@ -460,5 +481,6 @@ proc gossamer::draw_mos_unit {device w gates roles} {
     lassign [box values] left bottom
     select clear
     return [dict create pitch $pitch left $left bottom $bottom top $strap_top \
-        columns $columns gate $gx pad_bottom [expr {$gy - $half - 6}]]
+        columns $columns gate $gx pad_bottom [expr {$gy - $half - 6}] \
+        diffusion [list -$sd_half [expr {$pitch + $sd_half}]]]
 }

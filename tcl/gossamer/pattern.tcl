@@ -7,8 +7,8 @@ namespace eval gossamer::pattern {
 # Parses a pattern such as "DDDDD DBBBD DBABD DBBBD DDDDD".  Positions are
 # {column row} with column 0 on the left and row 0 the first (top) word.
 # With border set, every unit on the outside of the array must be a dummy;
-# with ends set, every row must start and end with one.  In a pattern of two
-# or more rows every letter must have the same centroid.
+# with ends set, every row must start and end with one.  Every letter must
+# have the same centroid, in one row as in several.
 proc gossamer::pattern::parse {text {border 0} {ends 0}} {
     set rows [regexp -all -inline {\S+} $text]
     if {[llength $rows] == 0} {
@@ -80,15 +80,13 @@ proc gossamer::pattern::parse {text {border 0} {ends 0}} {
     }
 
     # compared as whole-number sums, so that 1/3 against 2/6 is exact
-    if {$height > 1} {
-        set first [lindex $letters 0]
-        foreach letter [lrange $letters 1 end] {
-            foreach axis {0 1} {
-                set mine [expr {[lindex [dict get $sums $letter] $axis] * [dict get $counts $first]}]
-                set theirs [expr {[lindex [dict get $sums $first] $axis] * [dict get $counts $letter]}]
-                if {$mine != $theirs} {
-                    error "pattern letters do not share one centroid: [centroid_text $first $centroids], [centroid_text $letter $centroids]"
-                }
+    set first [lindex $letters 0]
+    foreach letter [lrange $letters 1 end] {
+        foreach axis {0 1} {
+            set mine [expr {[lindex [dict get $sums $letter] $axis] * [dict get $counts $first]}]
+            set theirs [expr {[lindex [dict get $sums $first] $axis] * [dict get $counts $letter]}]
+            if {$mine != $theirs} {
+                error "pattern letters do not share one centroid: [centroid_text $first $centroids], [centroid_text $letter $centroids]"
             }
         }
     }

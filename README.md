@@ -68,7 +68,7 @@ CI runs `.ci/run`, which installs the Debian packages, checks the tools, runs
     params {device sky130_fd_pr__pnp_05v5_W0p68L0p68 pattern {DDDDD DBBBD DBABD DBBBD DDDDD} ring ptap}
 
     primitive mirror
-    params {device sky130_fd_pr__pfet_01v8 w 2 l 4 fingers 2 pattern {DABBAD DBAABD} diode A gate common ring ntap}
+    params {device sky130_fd_pr__pfet_01v8 w 2 l 4 fingers 2 pattern {DABBAD DBAABD} diode A gate common ring ntap diffusion unit}
 
     primitive scm
     params {device sky130_fd_pr__nfet_01v8 w 1 l_bottom 8 l_top 2 fingers_bottom 2 fingers_top 6 units 2 ring ptap}
@@ -80,7 +80,8 @@ span is refused: a ptap ring needs sides of 0.27 um or more, a metal1 hole of
 sides of 1.27 um or more (`doc/prims.md` gives the rules). A key the primitive does not take, a missing key, a device the kit does not
 have or a device value that is not a plain name, a size off the 5 nm grid or
 under the kit's minimum, a pattern of unequal rows or with a border that is
-not all `D`, and a pattern of two or more rows whose letters do not share one
-centroid are refused with an error naming the key or row, before anything is
-drawn. The keys of `mirror` (with plain or self-cascode units) and `scm` are
-described in `doc/prims.md`.
+not all `D`, and a pattern whose letters do not share one centroid (in one
+row as in several, so `DABBAD` is drawn and `DABABD` refused) are refused
+with an error naming the key or row, before anything is drawn. The keys of
+`mirror` (with plain or self-cascode units, on shared diffusion or an island
+per unit) and `scm` are described in `doc/prims.md`.

@@ -7,9 +7,11 @@ and capacitors high, ff 125 C with them low, all at 1.8 V).
 The PNP figures below come from these runs on 2026-12-24 and the mirror
 figures from the same runs on 2026-12-25, at the commits that added those
 primitives. The self-cascode figures come from the same runs on 2026-12-25
-at the tree this file was committed with, which draws the mirror cases
-exactly as before (the same `.mag` files apart from their time stamps, and
-the same LEF):
+at the commit that added them (2f86ced). The island and gate-port cases, the
+redrawn `mirror_nmos_min` and the hand sigmas against their rows' limits
+come from runs A and D on 2026-12-25 at the tree this file was committed
+with. That tree draws every other case exactly as before (the same committed
+LEF views), and its run A repeats their earlier rows and areas:
 
 - run A: `make` (which ends in `signoff run signoff/prims.toml`), read from
   its printed rows and figures. These are the judged rows, on the extracted
@@ -170,23 +172,29 @@ lower at Q2's density and rises with temperature.
 ## Mirrors
 
 `mirror` draws MOS units of one device in rows, a letter per unit as the
-pattern places them. One row gives an interdigitated group (`DABABD`), two or
-more rows a common-centroid one (`DABBAD DBAABD`). The ratio of two letters
-is the ratio of their unit counts. Every row starts and ends with a dummy
-unit, a row or column of dummies is drawn wherever the pattern has one, and
-a guard ring (`ptap` or `ptap2` for NMOS, `ntap` or `ntap2` for PMOS)
-encloses the whole group. A PMOS group sits in one nwell that the ntap ring
-closes.
+pattern places them. One row gives an interdigitated group (`DABBAD`), two
+or more rows a common-centroid one (`DABBAD DBAABD`). The ratio of two
+letters is the ratio of their unit counts. Every letter must have its
+centroid on the group's centre, compared as exact whole-number sums of unit
+positions, in one row as in several. So `DABBAD`, `DBBABBD` and `DABCCBAD`
+are drawn, while the alternating `DABABD` and `DABABABD` and the
+side-by-side `DAABBD` and `DAAABBBD` are refused with an error naming
+`pattern`. Every row starts and ends with a dummy unit, a row or column of
+dummies is drawn wherever the pattern has one, and a guard ring (`ptap` or
+`ptap2` for NMOS, `ntap` or `ntap2` for PMOS) encloses the whole group. A
+PMOS group sits in one nwell that the ntap ring closes.
 
 A unit is `fingers` gates of `w` by `l` joined by one poly strap above the
 diffusion. Its drains lie between gates and its sources at both ends, so the
-finger count must be even, and neighbouring units in a row share one source
-column and one diffusion. Every unit is an instance of one unit cell of the
-case's own (`CELL_unit`), named by letter and count (`A_0`, `B_3`, `D_1`).
-Sources and drains go down on metal1 to metal2 buses under the row, gates go
-up to buses above it, and each bus crosses the ring to a metal3 trunk per net
-on the right, which carries the port. Dummies have gate, drain and source on
-`S`.
+finger count must be even. With `diffusion row` neighbouring units in a row
+share one source column and one diffusion. With `diffusion unit` every unit,
+dummies included, sits on its own island of diffusion, 0.27 um (difftap.3)
+from the next, so each costs 0.56 um more along the row. Every unit is an
+instance of one unit cell of the case's own (`CELL_unit`), named by letter
+and count (`A_0`, `B_3`, `D_1`). Sources and drains go down on metal1 to
+metal2 buses under the row, gates go up to buses above it, and each bus
+crosses the ring to a metal3 trunk per net on the right, which carries the
+port. Dummies have gate, drain and source on `S`.
 
 | Key | Meaning | Default |
 |-----|---------|---------|
@@ -195,14 +203,27 @@ on the right, which carries the port. Dummies have gate, drain and source on
 | `fingers` | gates per unit, even | 2 |
 | `pattern` | one word per row, `A` to `H` (skipping `D`) per device, `D` for a dummy | required |
 | `diode` | letters whose gate is tied to their own drain | none |
-| `gate` | `separate` (a gate port per letter), `common` (one port `G`), or groups such as `{ABC EF}` with a port per group named after its first letter | `separate` |
+| `gate` | `separate` (a gate port per letter), `common` (one port `G`), or groups such as `{ABC EF}` with a port per group named `G` and its first letter | `separate` |
 | `ring` | ring kind | `ptap` for NMOS, `ntap` for PMOS |
+| `diffusion` | `row` (units share diffusion along a row) or `unit` (an island per unit) | `unit` for one row, `row` for several |
 
 A gate net that holds a diode letter is that letter's drain, so a 1:1 mirror
 with `diode A` and `gate common` has the ports `DA DB S B`, and the reference's
 source group (three letters on one gate, two on another with one of them
 diode-connected) has `DA DB DC DE DF GA S B`. Two diode letters on one gate
-net would join their drains and are refused.
+net would join their drains and are refused. Without a diode, `gate common`
+gives the port `G` even for a single letter (`mirror_gate_common`), and a
+written group gives `G` and its first letter even when it is the only group
+(`gate BCA` gives `GB`, `mirror_gate_group`).
+
+On a shared row, a symmetric one-row pattern leaves some letters nearer the
+diffusion ends than others (in `DABBAD` the A units sit beside the end
+dummies). The kit's models respond to the distance from a gate to the ends
+of its diffusion (BSIM4's `sa` and `sb`), which Magic's extraction does not
+write, so sign-off cannot see the difference. One-row groups are therefore
+drawn on islands unless `diffusion row` is given, and any group can ask for
+islands. On an island every unit's fingers see the same distances to the
+diffusion ends.
 
 | Pin | Layer | Use |
 |-----|-------|-----|
@@ -215,19 +236,52 @@ net would join their drains and are refused.
 
 | Case | Device, finger w x l, fingers | Pattern | Keys | Ports | Area (run A) |
 |------|------------------------------|---------|------|-------|--------------|
-| mirror_nmos_id | nfet_01v8, 2 x 4 um, 2 | `DABBAD` | `diode A`, `gate common` | DA DB S B | 496.0 um2 |
+| mirror_nmos_id | nfet_01v8, 2 x 4 um, 2 | `DABBAD` | `diode A`, `gate common`, `diffusion row` | DA DB S B | 496.0 um2 |
 | mirror_pmos_cc | pfet_01v8, 2 x 4 um, 2 | `DABBAD DBAABD` | `diode A`, `gate common` | DA DB S B | 858.6 um2 |
 | mirror_1to4 | nfet_01v8_lvt, 2 x 4 um, 2 | `DBBABBD DBBABBD` | `diode A`, `gate common` | DA DB S B | 943.3 um2 |
 | mirror_two_gates | pfet_01v8_lvt, 4 x 8 um, 2 | `DABCEFD DFECBAD` | `diode E`, `gate {ABC EF}` | DA DB DC DE DF GA S B | 2877.7 um2 |
 | mirror_pair_hvt_min | pfet_01v8_hvt, 0.42 x 0.15 um, 4 | `DABBAD DBAABD` | `gate separate`, ring `ntap2` | DA DB GA GB S B | 246.3 um2 |
-| mirror_nmos_min | nfet_01v8, 0.42 x 0.15 um, 2 | `DABABD` | `diode A`, `gate common` | DA DB S B | 73.9 um2 |
+| mirror_nmos_min | nfet_01v8, 0.42 x 0.15 um, 2 | `DABBAD` | `diode A`, `gate common`, islands by default | DA DB S B | 94.1 um2 |
 | mirror_dummy_rows | nfet_01v8_lvt, 1 x 1 um, 2 | `DDDDDD DABBAD DBAABD DDDDDD` | `gate separate`, ring `ptap2` | DA DB GA GB S B | 561.8 um2 |
+| mirror_nmos_island | nfet_01v8, 2 x 4 um, 2 | `DABBAD` | as mirror_nmos_id, `diffusion unit` | DA DB S B | 520.6 um2 |
+| mirror_pmos_island | pfet_01v8, 2 x 4 um, 2 | `DABBAD DBAABD` | as mirror_pmos_cc, `diffusion unit` | DA DB S B | 900.7 um2 |
+| mirror_gate_common | nfet_01v8_lvt, 1 x 1 um, 2 | `DAAD` | `gate common`, islands by default | DA G S B | 123.7 um2 |
+| mirror_gate_group | pfet_01v8_hvt, 0.42 x 0.15 um, 2 | `DABCCBAD` | `gate BCA`, islands by default | DA DB DC GB S B | 149.4 um2 |
 
 Every case is clean on the Magic and KLayout DRC decks and matches its
-hand-written schematic in LVS (run A). The last three carry no bench. They
-cover the hvt device, the kit's minimum sizes, four fingers, two contact
-rows and dummy rows. Every size was first simulated at all nine corners of
-the combined library, and none stopped ngspice.
+hand-written schematic in LVS (run A). The first four carry the benches
+below. The others carry none. They cover the hvt device, the kit's minimum
+sizes, four fingers, two contact rows, dummy rows, islands and the two gate
+port names. Every size was first simulated at all nine corners of the
+combined library, and none stopped ngspice. `mirror_nmos_min` was drawn as
+`DABABD` on one shared row (73.9 um2) until one-row patterns took the
+centroid test.
+
+`mirror_nmos_id` keeps its shared row on purpose. It is the case whose A
+units sit beside the end dummies, which the stress study compares with its
+island twin `mirror_nmos_island`.
+
+### Islands against shared diffusion
+
+The island cases draw the same devices as a shared-diffusion case, so their
+areas compare directly (signoff's `area_um2`, run A). An island costs 0.56 um
+for each step between neighbouring units along a row (the two source
+diffusion ends of 0.145 um and the 0.27 um spacing), and the height does
+not change. The width then grows by that 0.56 um times the number of units
+in a row less one, which the widths below repeat exactly.
+
+| Devices | Pattern | Shared diffusion | Islands | Width grows by | Area grows by |
+|---------|---------|------------------|---------|----------------|---------------|
+| nfet_01v8 2 x 4 um, 2 fingers | `DABBAD` | mirror_nmos_id, 496.0 um2 (56.455 x 8.785 um) | mirror_nmos_island, 520.6 um2 (59.255 x 8.785 um) | 5 x 0.56 = 2.80 um | 5.0 % |
+| pfet_01v8 2 x 4 um, 2 fingers | `DABBAD DBAABD` | mirror_pmos_cc, 858.6 um2 | mirror_pmos_island, 900.7 um2 | 2.80 um | 4.9 % |
+| pfet_01v8_lvt self-cascode units, 2 x 1/20 um around 2 x 1/2 um | `DABCABCAEBFCABCABCD DCBACBACFBEACBACBAD` | scm_sources, 19209 um2 | scm_sources_island, 19432 um2 | 18 x 0.56 = 10.08 um | 1.2 % |
+
+The island cases carry no bench of their own. Their devices, sizes and
+connections are those of their shared twins, and the models that signoff
+loads give a unit the same current wherever it sits, so every simulated
+figure would repeat the twin's. What islands change is the stress that
+sign-off cannot see, and the stress study, which annotates each finger's
+`sa` and `sb` from the drawn cell, is where the two drawings differ.
 
 The benches (`benches/prims/mirror_*.sp`) force the input current into the
 diode-connected letter and hold every output drain at the input drain's
@@ -256,10 +310,14 @@ count. A gradient is what the common-centroid pattern cancels, and no
 simulation here can show it. The drawn centroids are checked in
 `tests/mirror.test` from the unit placements.
 
-`mirror_1to4_sigma` is met only just. Its hand value is 2.13 %, and 200
-schematic samples at tt (seeds 1001 to 1200, a one-off run that was not kept)
-gave 2.00 %, so the 20 fixed samples at 1.94 and 1.96 % sit at the limit by
-chance. More gate area in A and B would give it margin.
+`mirror_1to4_sigma` is met only by the draw of its fixed samples. Its hand
+value is 2.13 %, past the row's 2.0 %, and 200 schematic samples at tt
+(seeds 1001 to 1200, a one-off run that was not kept) gave 2.00 %, so the 20
+fixed samples at 1.94 and 1.96 % sit under the limit by chance.
+`tests/mirror_match.test` holds every mirror case's hand sigma to its sigma
+row's limit, and the 1:4 case's 2.128 % against 2.0 % is a listed miss of
+`make test` (run D). The case and its row stay as they are. More gate area in
+A and B would give it margin.
 
 ### Hand sigma of the ratio error
 
@@ -295,7 +353,8 @@ columns. The bottom's halves flank the top on both sides, so the bottom and
 the top each have their centroid on the unit's centre, and whatever pattern
 holds the units common-centroid holds the bottoms and the tops alike. The
 outer source columns are shared with the neighbouring units, as in a plain
-mirror.
+mirror on a shared row, unless `diffusion unit` puts each unit on its own
+island.
 
 `mirror` with `unit scm` makes each letter a self-cascode unit. It takes
 `l_bottom` and `l_top` in place of `l`, and `fingers_bottom` and
@@ -314,7 +373,8 @@ the ports `DA DB DC DE DF MA MB MC ME MF GA S B`. A diode letter ties its gate
 to its top drain.
 
 `scm` draws one self-cascode pair: `units` self-cascode units in one row
-(`DAAD` for two) between dummy units, inside a ring. It shares the unit cell
+(`DAAD` for two) between dummy units, inside a ring, always on one shared
+diffusion. It shares the unit cell
 and all drawing with `mirror`. The bottom is `units x fingers_bottom` fingers
 of `w` by `l_bottom`, the top `units x fingers_top` fingers of `w` by `l_top`.
 
@@ -338,13 +398,16 @@ of `w` by `l_bottom`, the top `units x fingers_top` fingers of `w` by `l_top`.
 | scm_nmos | `scm`, nfet_01v8 | 2 bottom fingers 1 x 8 um around 6 top fingers 1 x 2 um | 2 (`DAAD`) | G D M S B | 127.1 x 7.8 um, 989.1 um2 |
 | scm_pmos | `scm`, pfet_01v8 | 2 bottom fingers 2 x 8 um around 6 top fingers 2 x 2 um | 2 (`DAAD`) | G D M S B | 127.6 x 9.3 um, 1191.9 um2 |
 | scm_sources | `mirror` with `unit scm`, pfet_01v8_lvt | 2 bottom fingers 1 x 20 um around 2 top fingers 1 x 2 um | A, B, C 10 each, E, F 2 each, 4 dummies | DA DB DC DE DF MA MB MC ME MF GA S B | 870.8 x 22.1 um, 19209 um2 |
+| scm_sources_island | as scm_sources, `diffusion unit` | the same | the same | the same | 880.9 x 22.1 um, 19432 um2 |
 
 The pattern of `scm_sources` is `DABCABCAEBFCABCABCD DCBACBACFBEACBACBAD`,
 the second row the first reversed, so every letter's centroid is the group's
 centre. A, B and C are the reference's sources on GA, and E (diode) and F its
 clamp loads, at a fifth of a source's current (the plan's branch current near
-100 nA against a tail of 40 nA). All three cases are clean on the Magic and
-KLayout DRC decks and match their hand-written schematics in LVS (run A).
+100 nA against a tail of 40 nA). `scm_sources_island` draws the same group
+with every unit on its own island and carries no bench (see Islands against
+shared diffusion). All four cases are clean on the Magic and KLayout DRC
+decks and match their hand-written schematics in LVS (run A).
 
 Every size was first simulated at all nine corners of the combined library.
 pfet_01v8 fingers 1 um wide and 6 um or longer stop ngspice at ss with
