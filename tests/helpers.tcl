@@ -151,6 +151,12 @@ proc read_text {path} {
     return $text
 }
 
+proc write_text {path text} {
+    set handle [open $path w]
+    puts $handle $text
+    close $handle
+}
+
 # Runs decks side by side, each in its own folder under the given folder
 # with one thread, and returns what ngspice printed for each.  Decks and the
 # result are dicts by name.

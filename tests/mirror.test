@@ -226,10 +226,8 @@ test mirror-draw-row-centroid-DBBABBD {one row DBBABBD is drawn with A and B on 
     set run [file join $folder row_1to4]
     file mkdir $run
     set path [file join $run row_1to4.dict]
-    set handle [open $path w]
-    puts $handle {primitive mirror
+    write_text $path {primitive mirror
 params {device sky130_fd_pr__nfet_01v8 w 1 l 1 pattern DBBABBD diode A gate common}}
-    close $handle
     lassign [draw_case $path [file join $run build]] status output
     if {$status} { error $output }
     set origins [unit_origins [file join $run build mag row_1to4.mag]]
@@ -250,10 +248,8 @@ test mirror-draw-refused-1 {a refused mirror stops Magic with the key named and 
     set run [file join $folder refused]
     file mkdir $run
     set path [file join $run refused.dict]
-    set handle [open $path w]
-    puts $handle {primitive mirror
+    write_text $path {primitive mirror
 params {device sky130_fd_pr__nfet_01v8 w 1 l 1 pattern {DAABD DBBAD}}}
-    close $handle
     lassign [draw_case $path [file join $run build]] status output
     list $status [string match "*key 'pattern': pattern letters do not share one centroid*" $output] \
         [file exists [file join $run build mag]]
