@@ -11,7 +11,7 @@ SOURCES := $(wildcard tcl/gossamer/*.tcl) tcl/build.tcl
 
 export PDK_ROOT
 
-.PHONY: all layouts signoff test lef clean
+.PHONY: all layouts signoff test lef sizing clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -40,6 +40,10 @@ lef: layouts
 
 test:
 	$(TCLSH) tests/all.tcl
+
+# the reference's hand analysis: prints every budget and writes blocks/nanoref/sizing.tcl
+sizing:
+	$(TCLSH) analysis/nanoref_sizing.tcl
 
 clean:
 	rm -rf build

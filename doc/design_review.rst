@@ -4,6 +4,7 @@ Design review findings
 This table holds the findings of the review of the plan in gossamer-tiles
 architecture (O, L and B, with S from its round on the revised plan) and the
 four start-up and matching cases of a second review of the plan (8.1 to 8.4),
+the four cases of the review of the revised start-up plan (9.1 to 9.4),
 with the cases of a layout review of the landed mirrors and of the changed
 plan's stress rule (10.1 to 10.5). Each row gives the failing case with its
 key numbers, its severity, the fix or the reason there is none, and the test
@@ -29,9 +30,12 @@ of 8.1 to 8.4 are our own.
        through PG sets the branch currents. The clamp's systematic offset and
        its drift are budget lines under 0.2 mV, and the SCM sources give the
        output resistance that line sensitivity needs.
-     - Not built yet: the ``line`` row at every corner from the nanoref DC
-       benches (op, temp, line), and the line term of the hand-analysis script
-       ``analysis/nanoref_sizing.tcl``.
+     - Analysis side covered: ``analysis/nanoref_sizing.tcl`` prints the
+       ``line`` budget at every corner from the sized core at 1.4 to 1.95 V
+       (0.16 %/V at worst, sf_cold) and the clamp's offset over temperature in
+       its ``tc`` line (-0.12 to 0.15 mV), run by ``tests/nanoref_sizing.test``.
+       Not built yet: the ``line`` row from the nanoref DC benches (op, temp,
+       line).
    * - O2
      - The first clamp's VFCM drew its current through the taps, so NA minus
        NB was the difference of I8 and I9 times the upper tap resistor. A 1 %
@@ -40,9 +44,13 @@ of 8.1 to 8.4 are our own.
      - serious
      - There are no taps and no current is drawn from NA or NB. The analysis
        prints every mismatch and noise term with its gain to VR.
-     - Not built yet: the 40-sample ``mismatch`` row on the ``op`` bench of
-       the nanoref DC benches, ``make mc``, and the ``noise`` row from the
-       nanoref psrr, noise and startup benches.
+     - Analysis side covered: the sizing script prints every mismatch term
+       with its gain to VR and every device's noise at VREF, and
+       ``tests/nanoref_sizing.test`` checks the offset gain, the current gains
+       of NA and NB, a source ratio's gain and each resistor's noise term
+       against short simulations. Not built yet: the 40-sample ``mismatch``
+       row on the ``op`` bench of the nanoref DC benches, ``make mc``, and
+       the ``noise`` row from the nanoref psrr, noise and startup benches.
    * - O3
      - The layout check could not fail on dummies or on common centroid.
        Accepting a dummy or a ring made the dummy test pass whenever a ring is
@@ -94,9 +102,13 @@ of 8.1 to 8.4 are our own.
        PMOS corner as read from the models, so that PG at 1.4 V, -40 C stays
        above TAIL plus the VDSsat of the input device, and the clamp's tail
        node at 125 C stays above the VDSsat of its tail device.
-     - Not built yet: the ``line`` rows at sf_cold and ss_cold from the
-       nanoref DC benches (op, temp, line), and the headroom table of
-       ``analysis/nanoref_sizing.tcl``.
+     - Analysis side covered: the sizing script reads the slowest lvt PMOS
+       corner from the models (sf, VSG of the sources' unit 0.838 V at
+       -40 C) and prints ``headroom_pg_1v4``, ``headroom_sources_1v4``,
+       ``headroom_bias_1v4`` and ``tail_headroom_125c`` at every corner, all
+       closed (``tests/nanoref_sizing.test``). Not built yet: the ``line``
+       rows at sf_cold and ss_cold from the nanoref DC benches (op, temp,
+       line).
    * - L2
      - A start-up branch that senses NA can stop in the false state, because
        a threshold device releases at 0.40 V at fs, 125 C but at 0.50 to
@@ -153,9 +165,11 @@ of 8.1 to 8.4 are our own.
        tt.
      - serious
      - As for O1. The offset drift at each corner is now a budget line.
-     - Not built yet: the ``psrr`` row at every corner from the nanoref psrr,
-       noise and startup benches, and the ``tc`` row at every corner from the
-       nanoref DC benches (op, temp, line).
+     - Analysis side covered: the sizing script's ``tc`` line adds the sized
+       core's clamp offset at each temperature to the hand curve (at most
+       29.7 ppm/C, sf), and its ``psrr_1k`` line gives VREF's and VR's supply
+       gain at 1 kHz at every corner (-91 dB or less at VREF). Not built yet:
+       the ``psrr`` and ``tc`` rows from the nanoref benches.
    * - B2
      - The mismatch budget left out the tap divider and the VFCM mirror. A
        40-sample Monte Carlo of a core sized to the plan gave 14.6 %
@@ -166,7 +180,9 @@ of 8.1 to 8.4 are our own.
        the clamp input devices are near 400 um2, and the sources run in strong
        inversion. The area row may then be missed, in which case it is printed
        as unmet.
-     - Not built yet: the ``mismatch`` row on the ``op`` bench of the nanoref
+     - Analysis side covered: the sizing script budgets every term with the
+       kit's spread over 100 instances at tt, 0.80 % in all against 1.0 %.
+       Not built yet: the ``mismatch`` row on the ``op`` bench of the nanoref
        DC benches (op, temp, line), and ``make mc``.
    * - B3
      - Noise was above 100 uVrms for every filter pole from 100 to 800 Hz.
@@ -220,9 +236,11 @@ of 8.1 to 8.4 are our own.
      - The load uses the unit of the core sources at equal current density
        and keeps VSG at 0.3 V or more at fs, 125 C. A stack of four 0.42/8 lvt
        units brought the offset down to 0.04 to 0.20 mV at tt, ss, ff and fs.
-     - Not built yet: the ``tc`` row at fs_hot from the nanoref DC benches
-       (op, temp, line), and the offset line of
-       ``analysis/nanoref_sizing.tcl``.
+     - Analysis side covered: MP1 and MP2 are single sources' units at equal
+       current density, the ``load_vsg_125c`` line holds their VSG at 0.3 V or
+       more at 125 C (0.314 V at fs), and the ``tc`` line carries the sized
+       core's offset (within 0.15 mV at every corner). Not built yet: the
+       ``tc`` row at fs_hot from the nanoref DC benches (op, temp, line).
    * - S3
      - The mismatch budget sized only the input pair. In weak inversion the
        load's VT mismatch refers to the input about one to one, and lvt PMOS
@@ -233,9 +251,11 @@ of 8.1 to 8.4 are our own.
      - serious
      - The load and the PNPs are budgeted as well, with the load near
        2,000 um2 in weak inversion, or smaller in strong inversion.
-     - Not built yet: the ``mismatch`` row from the nanoref DC benches (op,
-       temp, line), ``make mc``, and the mismatch budget of
-       ``analysis/nanoref_sizing.tcl``.
+     - Analysis side covered: the load pair (0.21 % of VR) and the PNPs
+       (0.07 %) are terms of the sizing script's mismatch budget, the load in
+       moderate inversion on the sources' unit of 576 um2. Not built yet: the
+       ``mismatch`` row from the nanoref DC benches (op, temp, line) and
+       ``make mc``.
    * - S4
      - Meeting the line limit does not bound PSRR at 1 kHz. A core at 0.11 to
        0.25 %/V gave -16 dB at VR and -37.9 dB at VREF at ff, 125 C with the
@@ -254,9 +274,11 @@ of 8.1 to 8.4 are our own.
      - moderate
      - The area is kept and W/L raised (64/6.25 um gave 0.21 to 0.25 V), or
        lvt input devices are used.
-     - Not built yet: the headroom table of ``analysis/nanoref_sizing.tcl``,
-       and the ``line`` and ``tc`` rows at the hot corners from the nanoref DC
-       benches (op, temp, line).
+     - Analysis side covered: lvt input devices of 192/6.25 um, and the
+       ``tail_headroom_125c`` line at every corner, closed by 6 mV by hand at
+       fs (the sized core's TAIL is 26 mV higher). Not built yet: the ``line``
+       and ``tc`` rows at the hot corners from the nanoref DC benches (op,
+       temp, line).
    * - 8.1
      - No bench starts the reference with mismatch. At sf, -40 C the start-up
        branch has to tell under 1 mV across R1 (false state) from 42 mV
@@ -320,6 +342,52 @@ of 8.1 to 8.4 are our own.
      - Not built yet: the tail-current state check of the nanoref DC benches
        (op, temp, line), and the start-up runs of the nanoref psrr, noise and
        startup benches.
+   * - 9.1
+     - The kit's resistors are noiseless in ``.noise``, because their
+       resistance depends on the voltage across them. One 16 MOhm strip into
+       20 pF reads 0.25 uVrms against 14.4 uVrms of kT/C, so the noise row
+       and both legs of ``filter_cap_deleted`` leave out the resistors.
+     - serious
+     - The noise bench puts a noise twin beside every kit resistor.
+     - Analysis side covered: the sizing's core uses plain resistors, and
+       ``tests/nanoref_sizing.test`` holds each resistor's hand noise term to
+       the simulated one. Not built yet: the noise bench and its twins.
+   * - 9.2
+     - res_xhigh_po drifts by about -0.14 %/K in silicon and in the kit's
+       ngspice library, while the combined library that signoff loads drops
+       it. A filter sized at tt then settles too slowly at ss_cold and has its
+       pole near 69 Hz at ff_hot.
+     - serious
+     - Rows are signed off on signoff's models, a study reruns the benches
+       with the drift restored, RF CF is at least 3.2 ms at the fast, hot
+       corner with the drift, and the analysis takes VEB's slope along the
+       branch current's real temperature dependence.
+     - Analysis side covered: the sizing script prints the TC with the drift
+       restored (36.8 ppm/C at tt against 19.8), the shift of VEB1's slope
+       (+39.5 uV/K), and the ``filter_tau_drift`` line at every corner (at
+       least 4.2 ms), and writes nodesets and state-check values for every
+       corner and bench temperature (``tests/nanoref_sizing.test``). Not built
+       yet: the drift study and the start-up rows.
+   * - 9.3
+     - A state-check window centred on the ideal R1 drop voids working
+       mismatch samples and passes a state a few mV high.
+     - serious
+     - The expected drop comes from the sizing's own operating point at each
+       corner and temperature, and the window is 0.5 to 1.5 times it.
+     - Analysis side covered: the sizing dict holds the sized core's R1
+       drop, Q1 current and tail current at every corner and bench
+       temperature. Not built yet: the DC benches' state check and
+       ``make mc N=400``.
+   * - 9.4
+     - The released start-up branch was bounded on supply current, while
+       current into PG becomes clamp offset, an off lvt PMOS leaks tens of nA
+       at fs, 125 C, and a branch left partly on is a stable state.
+     - serious
+     - At most 0.05 nA into PG, NA and NB at 125 C with the sense at
+       -3 sigma, no lvt off switch, a long standard-threshold pull-down
+       driven by a stage with gain and hysteresis.
+     - Not built yet: the start-up branch, its state check and the start-up
+       over mismatch. The sizing budgets 50 nA of supply current for it.
    * - 10.1
      - Each row of a mirror was one diffusion with a dummy unit at each end,
        so a unit's distance to the diffusion ends depended on its column. In

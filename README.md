@@ -6,7 +6,8 @@ PNP array with dummies, interdigitated and common-centroid MOS mirrors of
 plain or self-cascode units, and a self-cascode pair now, and res_xhigh_po
 and cap_mim_m3_1 arrays next. From them come a
 nanopower sub-1V PNP voltage reference (`nanoref`) and a 32.768 kHz Pierce
-crystal oscillator (`xosc32k`), neither of which is built yet.
+crystal oscillator (`xosc32k`). The reference is sized by hand analysis
+so far, with no schematic or layout yet, and the oscillator is not started.
 
 Each case is a dict in `tests/cases/` with a hand-written schematic netlist
 beside it. `make` draws its `.mag`, GDS and LEF in `build/`, and sign-off
@@ -30,6 +31,7 @@ package is used.
 
     make        # draws every case into build/ and runs signoff on every configuration
     make test   # the tcltest cases; ends with "N passed, N failed, N listed misses", non-zero on any failure
+    make sizing # the reference's hand analysis: every budget at every corner, and its sizing dict
     make lef    # copies the rebuilt LEF views over the committed ones
 
 A listed miss is a test case that is known to miss and is kept. `make test`
@@ -54,10 +56,16 @@ CI runs `.ci/run`, which installs the Debian packages, checks the tools, runs
 - `tests/` tcltest files and their runner `tests/all.tcl`; `tests/cases/`
   the cases, their schematics and committed LEF views (written by Magic
   through `make lef`); `tests/fixtures/`.
+- `analysis/` the reference's hand analysis: the ACM equations
+  (`acm.tcl`) and the sizing script (`nanoref_sizing.tcl`), which reads the
+  models at every corner, closes the budgets and writes the sizing dict
+  `blocks/nanoref/sizing.tcl` (generated, committed with its script).
+  `make test` runs it.
 - `benches/` SPICE benches; `signoff/` the configurations, the locked
   specification and the pending list.
-- `doc/prims.md` the primitives' datasheet; `doc/design_review.rst` the
-  design review's findings and what covers each.
+- `doc/prims.md` the primitives' datasheet; `doc/nanoref.md` the
+  reference's sizing and budgets; `doc/design_review.rst` the design
+  review's findings and what covers each.
 
 ## Cases and their parameters
 
