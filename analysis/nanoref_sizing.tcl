@@ -43,7 +43,6 @@ namespace eval sizing {
         tail_margin      0.050
         vsg_load_min     0.300
         vdd_min          1.4
-        vdd_max          1.95
     }
 
     # silicon's drift of the resistor body, which the combined library drops
@@ -589,8 +588,6 @@ proc sizing::hand_point {data lengths celsius vdd} {
     dict set result vsg $vsg
     dict set result pg [expr {$vdd - $vsg}]
     dict set result vdssat_unit [acm::vdssat $if_unit $celsius]
-    dict set result load_current [expr {[dict get $choices load_units] * $unit_current}]
-    dict set result if_bias_unit [expr {$reference / $is_unit}]
     dict set result vdssat_bias_unit [acm::vdssat [expr {$reference / $is_unit}] $celsius]
 
     # clamp input pair, its tail node, and the tail device
@@ -601,7 +598,6 @@ proc sizing::hand_point {data lengths celsius vdd} {
     set tail_acm [acm_at $data tail $celsius]
     set if_tail [expr {$tail / [dict get $tail_acm is]}]
     dict set result if_input $if_input
-    dict set result gm_input [expr {[acm::gm_over_id $if_input [dict get $input n] $celsius] * $tail / 2.0}]
     dict set result n_input [dict get $input n]
     dict set result tail_node $tail_node
     dict set result vdssat_input [acm::vdssat $if_input $celsius]
@@ -669,16 +665,7 @@ proc sizing::resistor_gains {data lengths celsius} {
 # also carry the thermal noise that the kit's lack in .noise.
 proc sizing::model_netlist {ohms} {
     variable choices
-    set unit [dict get $choices unit]
-    set lines [list ".subckt nanoref_unit d g s b"]
-    set series [expr {[dict get $unit bottom] + [dict get $unit top]}]
-    set previous s
-    for {set k 1} {$k <= $series} {incr k} {
-        set next [expr {$k == $series ? "d" : ($k == [dict get $unit bottom] ? "m" : "n$k")}]
-        lappend lines "X$k $next g $previous b [dict get $unit device] w=[dict get $unit w] l=[dict get $unit l]"
-        set previous $next
-    }
-    lappend lines ".ends" "" ".subckt nanoref_model vdd vr vref gnd"
+    set lines [list [unit_subckt] "" ".subckt nanoref_model vdd vr vref gnd"]
 
     set pnp [dict get $choices pnp device]
     lappend lines "Vq1 na q1e 0" "XQ1 gnd gnd q1e $pnp"
@@ -746,6 +733,23 @@ proc sizing::model_netlist {ohms} {
     return [join $lines \n]
 }
 
+# The sources' unit: its fingers in series from the source, the middle node
+# m after the bottom ones.
+proc sizing::unit_subckt {} {
+    variable choices
+    set unit [dict get $choices unit]
+    set lines [list ".subckt nanoref_unit d g s b"]
+    set series [expr {[dict get $unit bottom] + [dict get $unit top]}]
+    set previous s
+    for {set k 1} {$k <= $series} {incr k} {
+        set next [expr {$k == $series ? "d" : ($k == [dict get $unit bottom] ? "m" : "n$k")}]
+        lappend lines "X$k $next g $previous b [dict get $unit device] w=[dict get $unit w] l=[dict get $unit l]"
+        set previous $next
+    }
+    lappend lines ".ends"
+    return [join $lines \n]
+}
+
 # The kit models in the sized core, as ngspice names them in noise totals.
 proc sizing::model_names {} {
     variable choices
@@ -781,14 +785,10 @@ proc sizing::operating_deck {corner ohms nodesets} {
     lappend probes q1 "\$&iq1" tail_current "\$&itail" idd "\$&idd" retry "\$&retry"
     set lets [list "let iq1 = i(v.xdut.vq1)" "let itail = i(v.xdut.vtail)" "let idd = -i(vdd)"]
 
-    # PG and D1 follow the supply, and nodesets for them at one supply pull
-    # the points at other supplies into the false state
     set first [dict get $nodesets [dict get $corner temp] [dict get $corner vdd]]
     set sets {}
     dict for {net value} $first {
-        if {$net ni {pg d1}} {
-            lappend sets "v([probe $net])=[format %.4f $value]"
-        }
+        lappend sets "v([probe $net])=[format %.4f $value]"
     }
     set deck [list "* nanoref sizing: the sized core at [dict get $corner name]" [model_header $corner] \
         ".temp [dict get $corner temp]" [model_netlist $ohms] \
@@ -850,7 +850,7 @@ proc sizing::read_operating {output} {
     # of each device, not of its parts (MOS parts end in .id or .1overf, PNP
     # and resistor parts in _ic, _thermal or _1overf)
     set models [join [lsort -decreasing [model_names]] |]
-    set pattern "^\\.(\[mq\])\\.xdut\\.x(\[a-z0-9\]+?)(?:_\[0-9\]+)?\\.(?:.*\\.)?\[mq\]sky130_fd_pr__(?:$models)\$"
+    set pattern "^\\.\[mq\]\\.xdut\\.x(\[a-z0-9\]+?)(?:_\[0-9\]+)?\\.(?:.*\\.)?\[mq\]sky130_fd_pr__(?:$models)\$"
     set groups [dict create]
     set total ""
     set sum 0.0
@@ -863,7 +863,7 @@ proc sizing::read_operating {output} {
         }
         if {$name eq ""} {
             set total $value
-        } elseif {[regexp $pattern $name -> kind instance]
+        } elseif {[regexp $pattern $name -> instance]
                 || ([regexp {^\.r\.xdut\.(r[a-z0-9_]+)$} $name -> instance]
                     && ![regexp {_(thermal|1overf)$} $instance])} {
             set power [expr {[dict exists $groups $instance] ? [dict get $groups $instance] : 0.0}]
@@ -919,10 +919,9 @@ proc sizing::filter_tau {data rf_length {with_drift 1}} {
 # resistor strip. The instance count is fixed, so is the seed.
 proc sizing::mismatch_deck {corner hand count} {
     variable choices
-    set unit [dict get $choices unit]
     set input [dict get $choices input]
     set lines [list "* nanoref sizing: device mismatch at [dict get $corner name]" [model_header $corner 1] \
-        ".temp 27" [model_netlist {r1 1e6 r2 1e7 r3 1e6 rf 1e8}] "Vdd vdd 0 1.8" \
+        ".temp 27" [unit_subckt] "Vdd vdd 0 1.8" \
         "Xref gref gref vdd vdd nanoref_unit" "Iref gref 0 [format %.4g [dict get $hand unit_current]]" \
         "Egate gu 0 gref 0 1" ".subckt input_device d g s"]
     for {set f 0} {$f < [dict get $input fingers]} {incr f} {
@@ -1034,7 +1033,7 @@ proc sizing::noise_terms {data lengths rf_length celsius operating} {
 # Margin of a figure against a limit: positive when it closes.
 proc sizing::margin {value limit sense} {
     foreach {name number} [list value $value limit $limit] {
-        if {![string is double -strict $number] || [catch {expr {abs($number) < Inf}} finite] || !$finite} {
+        if {![finite $number]} {
             error "the $name '$number' is not a finite number"
         }
     }
@@ -1100,10 +1099,13 @@ proc sizing::check_states {corner operating nodesets} {
     }
 }
 
+# Nodesets from a hand point, on the ground side only. PG and D1 follow the
+# supply, and nodesets for them at one supply pull the points at other
+# supplies into the false state.
 proc sizing::nodeset_of {hand} {
     return [dict create na [dict get $hand na] nb [dict get $hand na] e2 [dict get $hand e2] \
-        vr [dict get $hand vr] vref [dict get $hand vr] pg [dict get $hand pg] d1 [dict get $hand pg] \
-        tail [dict get $hand tail_node] ns [dict get $hand ns] x [dict get $hand vx]]
+        vr [dict get $hand vr] vref [dict get $hand vr] tail [dict get $hand tail_node] \
+        ns [dict get $hand ns] x [dict get $hand vx]]
 }
 
 proc sizing::main {} {
