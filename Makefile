@@ -6,12 +6,12 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 TCLSH ?= tclsh
 
 CASES := $(basename $(notdir $(wildcard tests/cases/*.dict)))
-CONFIGS := prims
+CONFIGS := prims nanoref
 SOURCES := $(wildcard tcl/gossamer/*.tcl) tcl/build.tcl
 
 export PDK_ROOT
 
-.PHONY: all layouts signoff test lef sizing clean
+.PHONY: all layouts signoff test lef sizing netlist drift clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -44,6 +44,15 @@ test:
 # the reference's hand analysis: prints every budget and writes blocks/nanoref/sizing.tcl
 sizing:
 	$(TCLSH) analysis/nanoref_sizing.tcl
+
+# the reference's schematic and its benches' tables, typed from the sizing dict
+netlist:
+	$(TCLSH) blocks/nanoref/netlist.tcl
+	$(TCLSH) benches/nanoref/tables.tcl
+
+# the reference's temp and line benches at every corner with the resistor drift restored, beside the signed-off figures
+drift:
+	$(TCLSH) analysis/nanoref_drift.tcl
 
 clean:
 	rm -rf build

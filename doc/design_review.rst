@@ -34,8 +34,9 @@ of 8.1 to 8.4 are our own.
        ``line`` budget at every corner from the sized core at 1.4 to 1.95 V
        (0.16 %/V at worst, sf_cold) and the clamp's offset over temperature in
        its ``tc`` line (-0.12 to 0.15 mV), run by ``tests/nanoref_sizing.test``.
-       Not built yet: the ``line`` row from the nanoref DC benches (op, temp,
-       line).
+       The ``line`` bench holds the schematic to the row at every corner
+       (0.142 %/V at worst, sf_cold, run D1 in ``doc/nanoref.md``). The
+       extracted netlist is not judged yet, because there is no layout.
    * - O2
      - The first clamp's VFCM drew its current through the taps, so NA minus
        NB was the difference of I8 and I9 times the upper tap resistor. A 1 %
@@ -87,10 +88,15 @@ of 8.1 to 8.4 are our own.
        sizing dict. Every DC deck checks the drop across R1 and the Q1 current
        and stops with an error when either is wrong, and times are clamped at
        zero.
-     - Not built yet: the ``settled_fast`` and ``settled_slow`` rows and a
-       test deck without the start-up branch, which must fail, from the
-       nanoref psrr, noise and startup benches, and the state check of the
-       nanoref DC benches (op, temp, line).
+     - Partly covered. Every DC deck (``op``, ``temp``, ``line``) starts
+       from the sizing's nodesets for its corner and temperature and checks
+       the R1 drop, Q1's current and the tail's current at every point. A
+       planted copy without the start-up branch, started from nodesets at the
+       false state, is stopped by the check at tt and ss_cold
+       (``schematic-planted-2`` in ``tests/nanoref_schematic.test``). At the
+       other corners the same nodesets led ``.op`` to the running state,
+       which the check passed. Not built yet: the ``settled_fast`` and
+       ``settled_slow`` rows of the start-up bench.
    * - L1
      - Headroom and line failed at the slow PMOS corner. In these models the
        lvt PMOS is slowest at sf, not ss (VSG of MP4 0.82 V against 0.77 V),
@@ -106,9 +112,9 @@ of 8.1 to 8.4 are our own.
        corner from the models (sf, VSG of the sources' unit 0.838 V at
        -40 C) and prints ``headroom_pg_1v4``, ``headroom_sources_1v4``,
        ``headroom_bias_1v4`` and ``tail_headroom_125c`` at every corner, all
-       closed (``tests/nanoref_sizing.test``). Not built yet: the ``line``
-       rows at sf_cold and ss_cold from the nanoref DC benches (op, temp,
-       line).
+       closed (``tests/nanoref_sizing.test``). The ``line`` bench gives
+       0.142 %/V at sf_cold and 0.080 %/V at ss_cold on the schematic (run
+       D1).
    * - L2
      - A start-up branch that senses NA can stop in the false state, because
        a threshold device releases at 0.40 V at fs, 125 C but at 0.50 to
@@ -119,9 +125,12 @@ of 8.1 to 8.4 are our own.
      - The start-up branch senses the drop across R1 or the current of a PNP
        branch, the line bench sweeps downward from 1.95 V, and every DC deck
        checks the state.
-     - Not built yet: the ``startup`` bench at all nine corners from the
-       nanoref psrr, noise and startup benches, and the state checks of the
-       nanoref DC benches (op, temp, line).
+     - Partly covered. The ``line`` bench runs from 1.95 V down, each point
+       down to 1.4 V from the running state's nodesets and below that from
+       the point above, and every DC deck checks the state. The first
+       start-up branch in the schematic senses a PNP branch current (a
+       fraction of the sources on PG) and the bias current, not NA. Not built
+       yet: the ``startup`` bench at all nine corners.
    * - L3
      - The start-up rows could not catch a core that never starts, for the
        reason given under O5. On the 10 ms ramp VREF has already settled when
@@ -224,9 +233,12 @@ of 8.1 to 8.4 are our own.
      - serious
      - NB goes to the diode side (MN1) and NA to the output side. The ``op``
        deck kicks PG in a short transient and fails when VR does not return.
-     - Not built yet: the kick in every ``op`` run and a planted copy with
-       the inputs swapped, which must fail, both from the nanoref DC benches
-       (op, temp, line).
+     - Covered by the kick in every ``op`` run (0.2 nA for 20 us, PG moved
+       by 0.11 to 0.13 mV and VR came back within 1 % at every corner, run
+       D1) and by a planted copy with the inputs swapped, which fails ``op``
+       at tt and fs_hot with VR latched near 1.6 to 1.8 V
+       (``schematic-planted-1``). A transient of 200 us let the swapped copy
+       pass at the four hot corners, so the kick's run lasts 1 ms.
    * - S2
      - The clamp's systematic offset grew to 8.4 mV at fs, 125 C. MP1 and MP2
        sat at different drain voltages, and a 2/8 um lvt load at 10 nA had
@@ -239,8 +251,8 @@ of 8.1 to 8.4 are our own.
      - Analysis side covered: MP1 and MP2 are single sources' units at equal
        current density, the ``load_vsg_125c`` line holds their VSG at 0.3 V or
        more at 125 C (0.314 V at fs), and the ``tc`` line carries the sized
-       core's offset (within 0.15 mV at every corner). Not built yet: the
-       ``tc`` row at fs_hot from the nanoref DC benches (op, temp, line).
+       core's offset (within 0.15 mV at every corner). The ``temp`` bench
+       gives 18.1 ppm/C at fs_hot on the schematic (run D1).
    * - S3
      - The mismatch budget sized only the input pair. In weak inversion the
        load's VT mismatch refers to the input about one to one, and lvt PMOS
@@ -253,9 +265,9 @@ of 8.1 to 8.4 are our own.
        2,000 um2 in weak inversion, or smaller in strong inversion.
      - Analysis side covered: the load pair (0.21 % of VR) and the PNPs
        (0.07 %) are terms of the sizing script's mismatch budget, the load in
-       moderate inversion on the sources' unit of 576 um2. Not built yet: the
-       ``mismatch`` row from the nanoref DC benches (op, temp, line) and
-       ``make mc``.
+       moderate inversion on the sources' unit of 576 um2. The ``mismatch``
+       row reads 0.683 % sigma/mean over 40 samples on the schematic (run
+       D1). Not built yet: ``make mc``.
    * - S4
      - Meeting the line limit does not bound PSRR at 1 kHz. A core at 0.11 to
        0.25 %/V gave -16 dB at VR and -37.9 dB at VREF at ff, 125 C with the
@@ -265,8 +277,10 @@ of 8.1 to 8.4 are our own.
      - PG's capacitance returns to VDD, VR's unfiltered supply gain at 1 kHz
        is a budget line at every corner, and the PSRR leg of
        ``filter_cap_deleted`` is predicted by simulation.
-     - Not built yet: the ``psrr`` row at all nine corners from the nanoref
-       psrr, noise and startup benches.
+     - Partly covered. PG's capacitor (one 30 x 30 um MIM unit) returns to
+       VDD in the schematic, and the sizing prints VR's and VREF's supply
+       gain at 1 kHz at every corner. Not built yet: the ``psrr`` bench and
+       row.
    * - S5
      - The tail headroom line failed at 125 C. With body effect a 20/20 um
        input device at 10 nA needs 0.30 to 0.34 V of VGS, which left TAIL at
@@ -339,9 +353,12 @@ of 8.1 to 8.4 are our own.
      - Planned. The start-up branch stays on until both the bias generator's
        current and the PNP current flow, and it restarts if either is lost.
        The clamp's tail current is added to the state check.
-     - Not built yet: the tail-current state check of the nanoref DC benches
-       (op, temp, line), and the start-up runs of the nanoref psrr, noise and
-       startup benches.
+     - Partly covered. Every DC deck's state check reads the tail's current
+       from MN1's gate and source, and a planted copy with the tail device off
+       is stopped by that term alone at sf_hot (``schematic-planted-4``). The
+       first start-up branch pulls its hold node down only when both a PNP
+       branch current and the bias current flow. Not built yet: a run that
+       shows the branch turning on again, and the start-up benches.
    * - 9.1
      - The kit's resistors are noiseless in ``.noise``, because their
        resistance depends on the voltage across them. One 16 MOhm strip into
@@ -366,18 +383,30 @@ of 8.1 to 8.4 are our own.
        restored (36.8 ppm/C at tt against 19.8), the shift of VEB1's slope
        (+39.5 uV/K), and the ``filter_tau_drift`` line at every corner (at
        least 4.2 ms), and writes nodesets and state-check values for every
-       corner and bench temperature (``tests/nanoref_sizing.test``). Not built
-       yet: the drift study and the start-up rows.
+       corner and bench temperature (``tests/nanoref_sizing.test``). The
+       drift study ``make drift`` reruns ``temp`` and ``line`` at every corner
+       with the drift restored (run DS1): TC 17.7 to 23.8 ppm/C and line at
+       most 0.103 %/V, so every binding row holds. The hand analysis predicts
+       36.8 ppm/C at tt with the drift against the study's 21.0 ppm/C,
+       because it holds dVBE fixed while the R1 drop falls as the PNP current
+       rises. Not built yet: the start-up rows with the drift.
    * - 9.3
      - A state-check window centred on the ideal R1 drop voids working
        mismatch samples and passes a state a few mV high.
      - serious
      - The expected drop comes from the sizing's own operating point at each
        corner and temperature, and the window is 0.5 to 1.5 times it.
-     - Analysis side covered: the sizing dict holds the sized core's R1
-       drop, Q1 current and tail current at every corner and bench
-       temperature. Not built yet: the DC benches' state check and
-       ``make mc N=400``.
+     - Covered by the DC benches' state check, which reads the expected R1
+       drop, Q1 current and tail from the sizing's operating point at each
+       corner and temperature with a window of 0.5 to 1.5 times. In run D1
+       none of the 40 mismatch samples at tt was voided, and their R1 drops
+       lay between 0.986 and 1.012 times the expected one. The check's
+       limits are tested just inside and just outside
+       (``schematic-check-1``, ``schematic-check-2``), and planted copies at
+       the false state without start-up, with the self-cascode shorted and
+       with the tail device off are stopped (``schematic-planted-2`` to
+       ``-4``; with the tail off, by the tail term alone at sf_hot). Not
+       built yet: ``make mc N=400``.
    * - 9.4
      - The released start-up branch was bounded on supply current, while
        current into PG becomes clamp offset, an off lvt PMOS leaks tens of nA
@@ -386,8 +415,13 @@ of 8.1 to 8.4 are our own.
      - At most 0.05 nA into PG, NA and NB at 125 C with the sense at
        -3 sigma, no lvt off switch, a long standard-threshold pull-down
        driven by a stage with gain and hysteresis.
-     - Not built yet: the start-up branch, its state check and the start-up
-       over mismatch. The sizing budgets 50 nA of supply current for it.
+     - Partly built. The first branch in the schematic has standard-threshold
+       switches (MS1, MS3, MS12), a pull-down limited by a quarter-size tail
+       mirror, and an inverter that adds pull-up while it is on. Released, its
+       hold node sits at 12 to 19 mV, and it adds 13 to 20 nA to the supply
+       current. Not built yet: its current into PG at 125 C with the sense at
+       -3 sigma, the state check's reading of it, and the start-up over
+       mismatch.
    * - 10.1
      - Each row of a mirror was one diffusion with a dummy unit at each end,
        so a unit's distance to the diffusion ends depended on its column. In

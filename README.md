@@ -6,8 +6,9 @@ PNP array with dummies, interdigitated and common-centroid MOS mirrors of
 plain or self-cascode units, and a self-cascode pair now, and res_xhigh_po
 and cap_mim_m3_1 arrays next. From them come a
 nanopower sub-1V PNP voltage reference (`nanoref`) and a 32.768 kHz Pierce
-crystal oscillator (`xosc32k`). The reference is sized by hand analysis
-so far, with no schematic or layout yet, and the oscillator is not started.
+crystal oscillator (`xosc32k`). The reference has a schematic typed from
+its hand analysis, which sign-off holds to the DC rows at nine corners. Its
+layout is not drawn yet, and the oscillator is not started.
 
 Each case is a dict in `tests/cases/` with a hand-written schematic netlist
 beside it. `make` draws its `.mag`, GDS and LEF in `build/`, and sign-off
@@ -29,10 +30,12 @@ package is used.
 
 ## Commands
 
-    make        # draws every case into build/ and runs signoff on every configuration
-    make test   # the tcltest cases; ends with "N passed, N failed, N listed misses", non-zero on any failure
-    make sizing # the reference's hand analysis: every budget at every corner, and its sizing dict
-    make lef    # copies the rebuilt LEF views over the committed ones
+    make         # draws every case into build/ and runs signoff on every configuration
+    make test    # the tcltest cases; ends with "N passed, N failed, N listed misses", non-zero on any failure
+    make sizing  # the reference's hand analysis: every budget at every corner, and its sizing dict
+    make netlist # the reference's schematic and its benches' tables, typed from the sizing dict
+    make drift   # the reference's temp and line benches with the resistor drift restored, beside the signed-off figures
+    make lef     # copies the rebuilt LEF views over the committed ones
 
 A listed miss is a test case that is known to miss and is kept. `make test`
 prints each one with its figure above the count, and it does not fail the
@@ -60,12 +63,19 @@ CI runs `.ci/run`, which installs the Debian packages, checks the tools, runs
   (`acm.tcl`) and the sizing script (`nanoref_sizing.tcl`), which reads the
   models at every corner, closes the budgets and writes the sizing dict
   `blocks/nanoref/sizing.tcl` (generated, committed with its script).
-  `make test` runs it.
-- `benches/` SPICE benches; `signoff/` the configurations, the locked
+  `make test` runs it. `nanoref_drift.tcl` is the drift study.
+- `blocks/nanoref/` the reference's sizing dict and its schematic
+  `nanoref.spice`, written by `netlist.tcl` (both generated and committed).
+- `benches/` SPICE benches: `benches/prims/` for the primitives and
+  `benches/nanoref/` for the reference (`op`, `temp`, `line` with their
+  shared control fragments and the tables written by `tables.tcl`);
+  `signoff/` the configurations (`prims.toml`, `nanoref.toml`), the locked
   specification and the pending list.
+- `tests/faults/` the planted copies, patches that the tests apply to a
+  copy of the project.
 - `doc/prims.md` the primitives' datasheet; `doc/nanoref.md` the
-  reference's sizing and budgets; `doc/design_review.rst` the design
-  review's findings and what covers each.
+  reference's schematic, benches, figures and sizing;
+  `doc/design_review.rst` the design review's findings and what covers each.
 
 ## Cases and their parameters
 

@@ -1,11 +1,137 @@
-# nanoref: hand analysis and sizing
+# nanoref: schematic, DC benches and hand analysis
 
 The reference is sized by `analysis/nanoref_sizing.tcl`, which writes the
-sizing dict `blocks/nanoref/sizing.tcl`. The schematic, benches and layout
-are not built yet, and every row, cell and fault of the reference stands in
-`signoff/pending`. The plan is gossamer-tiles architecture (sections
-nanoref: Topology, Operating budget, Start-up, Output filter), and the limits
-are `signoff/nanoref.limits.toml`.
+sizing dict `blocks/nanoref/sizing.tcl`. `blocks/nanoref/netlist.tcl` types
+the schematic `blocks/nanoref/nanoref.spice` from that dict, and signoff
+holds the schematic to the DC rows through the benches in
+`benches/nanoref/`. The layout is not drawn yet, so signoff judges no
+extracted netlist, and the rows stay in `signoff/pending` with their
+schematic figures. The plan is gossamer-tiles architecture (sections
+nanoref: Topology, Operating budget, Start-up, Output filter, Benches), and
+the limits are `signoff/nanoref.limits.toml`.
+
+## Schematic
+
+The subcircuit is `nanoref VDD VREF VSS`. Every device is a kit device or one
+of two subcircuits of kit devices: `nanoref_unit`, the sources' unit (six
+pfet_01v8_lvt fingers of 4.8/20 um in series), and `nanoref_fraction`, the
+same stack at 1.2 um width for the start-up branch. Parallel devices are
+repeated instances, never `m=`. `make netlist` retypes the schematic and the
+benches' tables after the sizing dict changes.
+
+| Net | Role |
+|-----|------|
+| `na`, `nb` | Q1's emitter side and the eight Q2 units' side of R1 |
+| `e2` | Q2's emitters, the far end of R1 |
+| `vr` | the output before the filter, across R3 |
+| `pg` | the sources' common gate, driven by the clamp (MP2, MN2) |
+| `d1` | the clamp load's diode MP1 |
+| `tail` | the clamp's common source, over MNT |
+| `ns`, `x` | the self-cascode's gate and middle node |
+| `ng`, `d8` | the VFCM's gate (MB9) and the bias mirror's diode (MB4) |
+| `nt` | the tail mirror's gate (MB7, MNT) |
+| `sg` | the start-up branch's hold node, the gate of the pull-down MS1 |
+
+The start-up branch is a first version. The hold node `sg` comes up with
+the supply through a 10 x 10 um MIM capacitor to VDD, and while it is high
+MS3 pulls the bias mirror's gate `d8` down and MS1 pulls PG down. MS1 sits
+over MS2, a quarter-size mirror of the tail, so PG is pulled only once the
+bias generator runs, and only by about a quarter of the tail current. MS8
+over MS9 pull `sg` to ground when both a PNP branch current (the fraction
+MS6 on PG into the diode MS7) and the bias current (MS9 on `nt`) flow.
+MS4 on PG and MS5 on `d8` pull it up again if either current stops, and the
+inverter MS10, MS11 adds MS12 and MS13 to the pull-up while `sg` is high,
+which gives the stage its hysteresis. The switches MS1, MS3 and MS12 are
+standard-threshold devices. Released, `sg` sits at 12 to 19 mV, and the
+branch adds 13 to 20 nA to the supply current (the schematic against the sized core). Its proof over ramps,
+corners and mismatch belongs to the start-up bench, which is not written
+yet.
+
+## DC benches and the state check
+
+Each deck instantiates `nanoref`, feeds it from `{vdd}` and loads VREF with
+1 pF. Its control block first reads the corner, from the kit's process and
+sheet-resistance parameters and the temperature, at one point with the
+supply at 0 V. It then takes the nodesets of that corner and temperature
+from `benches/nanoref/tables.inc` (written by `benches/nanoref/tables.tcl`
+from the sizing dict), applies them with `alterparam` and `reset`, and
+solves. Every point is checked against the sizing's own operating point at
+that corner and temperature, and the deck stops with an error when
+
+- the drop across R1 lies outside 0.5 to 1.5 times the expected one,
+- Q1's current, read as MPC's (VR / R3) less R2A's, is under half the
+  expected one, or
+- the tail's current is under half the expected one, read from MN1's gate
+  and source in weak inversion as exp(dNB / (n phi_t) - dTAIL / phi_t).
+
+| Bench | Analysis | Figures |
+|-------|----------|---------|
+| `op` | operating point at the corner, then a 1 ms transient with 0.2 nA drawn from PG for 20 us | `vref_v`, `idd_ua`, and `r1_drop_ratio` and `kick_pg_mv` for the record |
+| `temp` | an operating point every 5 C from -40 to 125 C, each from its own nodesets | `tc_ppm`, VREF at -40, 25 and 125 C |
+| `line` | an operating point every 10 mV from 1.95 V down to 0.8 V | `ls_pct_per_v` (1.4 to 1.95 V), `vmin_v` |
+
+The kick must move PG, and VR must end within 1 % of its operating point.
+The temperature and supply sweeps are loops of operating points rather than
+`.dc` sweeps. A `.dc` of the supply with the kit's resistors, in the
+compatibility mode that signoff runs ngspice in, needed gmin stepping at most
+points, took 95 s at tt and jumped to other states at some supplies, and with
+a larger iteration limit it settled on solutions thousands of volts off.
+Down to 1.4 V the line points take nodesets interpolated between the table's
+supplies. Below 1.4 V each takes the point above it as its nodesets, which
+follows the running state down the way the plan's downward sweep does, and
+is not checked, since the core may leave regulation there.
+
+## Figures
+
+Run D1 is `signoff run signoff/nanoref.toml` at the commit that added the
+benches, on the schematic. The analysis column is the hand analysis at tt
+(VR, supply, TC) or the sized core of the sizing (line at the worst corner).
+
+| Row | Limit | Schematic, worst | Corner | Range over corners | Analysis |
+|-----|-------|------------------|--------|--------------------|----------|
+| `vref` | at most 1 V | 0.3504 V | tt | 0.3487 to 0.3504 V | 0.3500 V at tt |
+| `idd` | at most 1 uA | 0.576 uA | ff_hot | 0.387 to 0.576 uA | 0.554 uA at tt, with 50 nA for start-up |
+| `tc` | at most 100 ppm/C | 22.6 ppm/C | ss | 18.1 to 22.6 ppm/C | 19.8 ppm/C at tt |
+| `line` | at most 0.5 %/V | 0.142 %/V | sf_cold | 0.046 to 0.142 %/V | 0.155 %/V at sf_cold |
+| `mismatch` | sigma/mean at most 1.5 % | 0.683 % | tt, 40 samples | VREF 0.3454 to 0.3553 V | 0.80 % |
+| `vmin` (stretch) | at most 1.2 V | 1.3 V, missed | sf_cold | 0.8 to 1.3 V | |
+
+The bench figures at tt are 0.3504 V, 0.469 uA, 20.3 ppm/C and
+0.063 %/V. No mismatch sample was voided. The R1 drop of the 40 samples lies
+between 0.986 and 1.012 times the expected drop, so the smallest margin to
+the 0.5 to 1.5 window is 0.49. In every `op` run the kick moved PG by 0.11
+to 0.13 mV, and VR came back. `tests/nanoref_schematic.test` compares VR,
+the supply current and the TC at tt with the hand analysis, VR's
+temperature curvature with the hand's in sign, and the line sensitivity at
+tt with the sized core's, each within 0.7 to 1.4 times.
+
+## Drift study
+
+`make drift` (`analysis/nanoref_drift.tcl`) reruns `temp` and `line` at
+every corner through `signoff sim`, on copies whose resistor bodies scale by
+1 + tc1 (T - 25) + tc2 (T - 25)^2 (tc1 = -1.47e-3 /K, tc2 = 2.7e-6 /K^2),
+which signoff's models drop. It prints the figures beside the signed-off
+ones. The state check in those copies still compares against the tables of
+the undrifted sizing. Run DS1, at the same commit as D1:
+
+| Corner | TC, ppm/C | TC with drift | Line, %/V | Line with drift | vmin, V | vmin with drift |
+|--------|-----------|---------------|-----------|-----------------|---------|-----------------|
+| tt | 20.3 | 21.0 | 0.063 | 0.063 | 0.99 | 0.99 |
+| ss_cold | 22.6 | 17.7 | 0.080 | 0.063 | 1.20 | 1.19 |
+| ss_hot | 22.6 | 17.7 | 0.046 | 0.058 | 0.80 | 0.82 |
+| ff_cold | 18.3 | 23.8 | 0.088 | 0.074 | 1.10 | 1.09 |
+| ff_hot | 18.3 | 23.8 | 0.064 | 0.075 | 0.80 | 0.80 |
+| sf_cold | 18.5 | 23.8 | 0.142 | 0.103 | 1.30 | 1.29 |
+| sf_hot | 18.5 | 23.8 | 0.048 | 0.061 | 0.89 | 0.93 |
+| fs_cold | 18.1 | 20.4 | 0.074 | 0.062 | 0.99 | 0.98 |
+| fs_hot | 18.1 | 20.4 | 0.076 | 0.083 | 0.80 | 0.80 |
+
+Every binding row holds with the drift restored. The hand analysis predicts
+36.8 ppm/C at tt with the drift against the study's 21.0 ppm/C. It gets
+VEB1's shift right (+4.39 mV at 125 C and -2.04 mV at -40 C in both), but it
+holds dVBE fixed, while in the simulation the R1 drop falls by 0.10 mV at
+125 C as the PNP current rises by 14 %, which takes 0.34 mV off VR's rise
+there.
 
 ## How the sizing works
 
@@ -74,8 +200,11 @@ parallel). The block layout needs that before the source group can be drawn.
 
 ## Budgets
 
-Figures are from run H1, `tclsh analysis/nanoref_sizing.tcl` on this
-machine at the commit that added the script.
+Figures are from run H2, `tclsh analysis/nanoref_sizing.tcl` on this
+machine at the commit that added the benches, which solves the sized core
+at reltol 1e-6. Its tightest margins equal those of run H1 at the commit
+that added the script, except for the line figures at some corners, which
+fell (tt from 0.125 to 0.077 %/V), and PSRR (+51.2 dB in both).
 
 | Budget | Condition | Tightest margin | Corner |
 |--------|-----------|-----------------|--------|
@@ -109,8 +238,29 @@ temperatures `.op` lands on a solution with NB thousands of volts off or in
 the false state, while the same core with plain resistors of the same value
 finds the running state at every point. The sizing's core therefore uses
 plain resistors, and a few points still need a second attempt with the
-temperature moved by 1 mK (the output lists them). The DC benches will load
-the kit's resistors, so they need their own answer to this.
+temperature moved by 1 mK (the output lists them). The DC benches load the
+kit's resistors and answer this with nodesets for every corner and
+temperature, and with nodesets for the start-up branch's nodes at their
+released levels. Without the latter, `line` landed in the zero state or on
+such a solution at some supplies at ss_cold, ff_cold and fs_cold.
+
+The sizing solved its points at ngspice's default reltol of 1e-3 at first,
+which settles VR to only about 0.1 mV, as large as its change from 1.4 to
+1.95 V. Its line figure at tt was 0.125 %/V then. It now solves at reltol
+1e-6 and reads 0.077 %/V at tt, against the schematic's 0.063 %/V. The
+schematic's line figure did not move with reltol 1e-6.
+
+The first start-up branch starts every corner on a 10 ms ramp from 0 V, but
+not on a 1 us ramp. In an ngspice run of the schematic on signoff's models,
+with every node at 0 V at the start, VR was back at its operating point
+14 ms after the 10 ms ramp at all nine corners. Two ms after the 1 us ramp
+it was at its operating point only at sf_cold. It sat near 1.7 V at tt,
+ss_hot, sf_hot and fs_hot, near 0 V at ff_cold and fs_cold, and was still
+moving at ss_cold and ff_hot. In the high state NB is far above NA and the
+clamp's input pair is out of its common-mode range, so nothing pulls PG up
+but leakage. `.op` from nodesets in that state returns to the running state,
+so it is a slow recovery rather than a second equilibrium. The start-up
+bench has to settle it.
 
 The PNPs' flicker noise sets the output voltage and the filter. A first
 sizing with VR near 0.6 V and RF CF near 2.7 ms read 125 uVrms at tt, so VR
@@ -135,8 +285,10 @@ the sized core's `.noise`.
 ## Rules for the parts not yet built
 
 The second review of the plan found four cases that the parts still to come
-must meet. None was simulated. Each is a row of `doc/design_review.rst` and a
-row of `signoff/pending`, and each rule below belongs to the part named.
+must meet. Each is a row of `doc/design_review.rst`, and each rule below
+belongs to the part named. The pending rows `nanoref:spec:settled_fast` and
+`nanoref:spec:settled_slow` carry cases 8.1, 8.2 and 8.4, and `layout:nanoref`
+carries case 8.3.
 
 1. Start-up bench (`benches/nanoref/startup.sp`), case 8.1. Both supply
    ramps (1 us and 10 ms) are also run over mismatch samples with fixed
@@ -144,21 +296,19 @@ row of `signoff/pending`, and each rule below belongs to the part named.
    check (drop across R1, Q1 current, clamp tail current), and the bench
    fails if any sample is not running. A Monte Carlo of `op` cannot show this,
    because its `.nodeset` starts every sample in the running state.
-   Pending row `nanoref:startup:mismatch_ramps`.
 2. Start-up bench, case 8.2. Both ramps are also run to a final supply of
    1.4 V, the bottom of the specified range, at every corner, with the same
    settling limit as the 1.8 V runs. Times are taken from the supply crossing
    90 % of its final value, not 1.62 V, which a ramp to 1.4 V never reaches.
-   Pending row `nanoref:startup:ramp_to_1v4`.
 3. Layout, case 8.3. The self-cascode sources MPA, MPB, MPC and the clamp
    load MP1, MP2 are drawn as one common-centroid group: `mirror` takes a
    self-cascode unit for each letter, the group is declared, and the block
    lists the groups that the layout check must find, so that a block drawn
-   from separate `scm` cells fails the check. Pending row
-   `nanoref:layout:source_group`.
-4. Start-up branch and state check, case 8.4. The branch stays on until both
-   the bias generator's current and the PNP current flow, and turns on again
-   if either is lost; sensing R1's drop alone can leave the bias generator at
-   zero current while PG's capacitance keeps the core conducting. Every DC
-   deck's state check also reads the clamp's tail current. Pending row
-   `nanoref:startup:bias_and_core`.
+   from separate `scm` cells fails the check.
+4. Start-up branch, case 8.4. The branch stays on until both the bias
+   generator's current and the PNP current flow, and turns on again if
+   either is lost; sensing R1's drop alone can leave the bias generator at
+   zero current while PG's capacitance keeps the core conducting. The first
+   branch in the schematic is wired so, and every DC deck's state check reads
+   the clamp's tail current, but no run has yet shown the branch turning on
+   again.
