@@ -247,3 +247,17 @@ test drift-report-2 {with every binding row held the last line says so} -body {
     set figures {temp {tt {tc_ppm 20} ss_cold {tc_ppm 30}} line {tt {vmin_v 1.0} ss_cold {vmin_v 1.3}}}
     lindex [split [drift::report_text $drift::test::corners $rows $figures $figures $drift::test::drift] \n] end
 } -result {drift study: every binding row holds with the drift restored}
+
+# The rewritten strip in ngspice: its resistance follows rdrift, which the
+# study sets to the drift factor, here 0.88 for 125 C
+
+test drift-strip-1 {a rewritten kit strip scales with rdrift to within 0.2 %} -body {
+    source [file join [file dirname [info script]] helpers.tcl]
+    set line [drift::rewrite_resistor "XR3 vr VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=469.33"]
+    set deck [join [list "* drifted strip" ".lib [kit_library] tt" ".param rdrift=1" ".subckt strip vr VSS" $line ".ends" \
+        "Xs a 0 strip" "Vs a 0 0.35" ".control" "op" "let plain = -0.35 / i(vs)" "set plain = \$&plain" "alterparam rdrift = 0.88" "reset" "op" \
+        "let ratio = -0.35 / i(vs) / \$plain" "print ratio" ".endc" ".end"] \n]
+    set folder [file join [tcltest::temporaryDirectory] nanoref_drift]
+    set ratio [printed_figure [run_ngspice $folder strip $deck] ratio strip]
+    expr {abs($ratio / 0.88 - 1) < 0.002 ? "scales" : "ratio $ratio"}
+} -result scales
