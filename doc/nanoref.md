@@ -43,9 +43,9 @@ MS4 on PG and MS5 on `d8` pull it up again if either current stops, and the
 inverter MS10, MS11 adds MS12 and MS13 to the pull-up while `sg` is high,
 which gives the stage its hysteresis. The switches MS1, MS3 and MS12 are
 standard-threshold devices. Released, `sg` sits at 12 to 19 mV, and the
-branch adds 13 to 20 nA to the supply current (the schematic against the sized core). Its proof over ramps,
-corners and mismatch belongs to the start-up bench, which is not written
-yet.
+branch adds 13 to 20 nA to the supply current (the schematic's `idd` against
+the sized core's). Its proof over ramps, corners and mismatch belongs to the
+start-up bench, which is not written yet.
 
 ## DC benches and the state check
 
@@ -127,11 +127,13 @@ the undrifted sizing. Run DS1, at the same commit as D1:
 | fs_hot | 18.1 | 20.4 | 0.076 | 0.083 | 0.80 | 0.80 |
 
 Every binding row holds with the drift restored. The hand analysis predicts
-36.8 ppm/C at tt with the drift against the study's 21.0 ppm/C. It gets
-VEB1's shift right (+4.39 mV at 125 C and -2.04 mV at -40 C in both), but it
-holds dVBE fixed, while in the simulation the R1 drop falls by 0.10 mV at
-125 C as the PNP current rises by 14 %, which takes 0.34 mV off VR's rise
-there.
+36.8 ppm/C at tt with the drift against the study's 21.0 ppm/C. A copy of
+the study's temp deck that also printed NA and the R1 drop at tt shows
+where the difference lies. VEB1 moved by +4.39 mV at 125 C and -2.04 mV at
+-40 C, 6.43 mV in all, as the hand's +39.5 uV/K (6.5 mV over the range)
+says. The hand holds dVBE fixed, though, while in the simulation the R1 drop
+fell by 0.10 mV at 125 C as the PNP current rose by 14 %, which takes
+0.34 mV off VR's rise there.
 
 ## How the sizing works
 
