@@ -652,6 +652,98 @@ proc sizing::resistor_gains {data lengths celsius} {
 
 # The sized core as a netlist
 
+# One MOS instance of a device choice {device w l}.
+proc sizing::mos_line {name drain gate source body part} {
+    return "$name $drain $gate $source $body [dict get $part device] w=[dict get $part w] l=[dict get $part l]"
+}
+
+# A stack of fingers {device w l bottom top} in series from the source, the
+# middle node m after the bottom ones, as a subcircuit d g s b.
+proc sizing::series_subckt {name stack} {
+    set lines [list ".subckt $name d g s b"]
+    set count [expr {[dict get $stack bottom] + [dict get $stack top]}]
+    set previous s
+    for {set k 1} {$k <= $count} {incr k} {
+        set next [expr {$k == $count ? "d" : ($k == [dict get $stack bottom] ? "m" : "n$k")}]
+        lappend lines "X$k $next g $previous b [dict get $stack device] w=[dict get $stack w] l=[dict get $stack l]"
+        set previous $next
+    }
+    lappend lines ".ends $name"
+    return [join $lines \n]
+}
+
+# The sized topology without its resistors: the PNPs, the sources and the
+# clamp, PG's capacitor to VDD, the bias generator and CF, from the device
+# choices. Both the sizing's model and the block's schematic are typed from
+# it. The nets dict names the supply and ground (vdd, gnd), the output
+# (vref), Q1's emitter (q1e) and MNT's drain (taild), where the model puts
+# its current probes; the sources' unit is the subcircuit nanoref_unit.
+proc sizing::core_lines {devices nets} {
+    dict with nets {}
+    set pnp [dict get $devices pnp device]
+    set lines [list "* core" "XQ1 $gnd $gnd $q1e $pnp"]
+    for {set k 1} {$k <= [dict get $devices pnp q2]} {incr k} {
+        lappend lines "XQ2_$k $gnd $gnd e2 $pnp"
+    }
+
+    # sources and the clamp
+    foreach name {MPA MPB MPC} drain {na nb vr} {
+        for {set k 1} {$k <= [dict get $devices source_units]} {incr k} {
+            lappend lines "X${name}_$k $drain pg $vdd $vdd nanoref_unit"
+        }
+    }
+    for {set k 1} {$k <= [dict get $devices load_units]} {incr k} {
+        lappend lines "XMP1_$k d1 d1 $vdd $vdd nanoref_unit" "XMP2_$k pg d1 $vdd $vdd nanoref_unit"
+    }
+    set input [dict get $devices input]
+    for {set k 1} {$k <= [dict get $input fingers]} {incr k} {
+        lappend lines [mos_line XMN1_$k d1 nb tail $gnd $input] [mos_line XMN2_$k pg na tail $gnd $input]
+    }
+    set tail [dict get $devices tail]
+    lappend lines [mos_line XMNT $taild nt $gnd $gnd $tail]
+    set cap [dict get $devices pg_cap]
+    for {set k 1} {$k <= [dict get $cap units]} {incr k} {
+        lappend lines "XCPG_$k pg $vdd [dict get $cap device] w=[dict get $cap w] l=[dict get $cap l]"
+    }
+
+    # bias generator: self-cascode MB1 under MB2, VFCM pair MB8 and MB9,
+    # PMOS mirror from MB4, tail mirror MB7
+    lappend lines "* bias generator"
+    set scm [dict get $devices scm]
+    set bottom [dict get $scm bottom]
+    set count [expr {$bottom + [dict get $scm top]}]
+    set previous $gnd
+    for {set k 1} {$k <= $count} {incr k} {
+        set next [expr {$k == $count ? "ns" : ($k == $bottom ? "x" : "s$k")}]
+        set name [expr {$k <= $bottom ? "XMB1_$k" : "XMB2_[expr {$k - $bottom}]"}]
+        lappend lines [mos_line $name $next ns $previous $gnd $scm]
+        set previous $next
+    }
+    set vfcm [dict get $devices vfcm]
+    for {set k 1} {$k <= [dict get $vfcm fingers8]} {incr k} {
+        lappend lines [mos_line XMB8_$k d8 ng x $gnd $vfcm]
+    }
+    for {set k 1} {$k <= [dict get $vfcm fingers9]} {incr k} {
+        lappend lines [mos_line XMB9_$k ng ng $gnd $gnd $vfcm]
+    }
+    set mirror [dict get $devices mirror]
+    lappend lines "XMB4_1 d8 d8 $vdd $vdd nanoref_unit"
+    foreach name {MB3 MB5 MB6} drain {ns ng nt} count [list [dict get $mirror n] [dict get $mirror j] [dict get $mirror output]] {
+        for {set k 1} {$k <= $count} {incr k} {
+            lappend lines "X${name}_$k $drain d8 $vdd $vdd nanoref_unit"
+        }
+    }
+    lappend lines [mos_line XMB7 nt nt $gnd $gnd $tail]
+
+    # the filter's capacitor
+    set filter [dict get $devices filter]
+    lappend lines "* output filter"
+    for {set k 1} {$k <= [dict get $filter cf_units]} {incr k} {
+        lappend lines "XCF_$k $vref $gnd sky130_fd_pr__cap_mim_m3_1 w=[dict get $filter cap_w] l=[dict get $filter cap_l]"
+    }
+    return $lines
+}
+
 # The core, clamp, bias generator and output filter as sized, for the
 # sizing's own operating points. Two 0 V sources read the Q1 and tail
 # currents, and PG's capacitor returns to VDD. It has no start-up branch,
@@ -666,66 +758,11 @@ proc sizing::resistor_gains {data lengths celsius} {
 proc sizing::model_netlist {ohms} {
     variable choices
     set lines [list [unit_subckt] "" ".subckt nanoref_model vdd vr vref gnd"]
-
-    set pnp [dict get $choices pnp device]
-    lappend lines "Vq1 na q1e 0" "XQ1 gnd gnd q1e $pnp"
-    for {set k 0} {$k < [dict get $choices pnp q2]} {incr k} {
-        lappend lines "XQ2_$k gnd gnd e2 $pnp"
-    }
-    lappend lines "R1 nb e2 [format %.6g [dict get $ohms r1]]" "R2A na gnd [format %.6g [dict get $ohms r2]]" \
-        "R2B nb gnd [format %.6g [dict get $ohms r2]]" "R3 vr gnd [format %.6g [dict get $ohms r3]]"
-    foreach name {MPA MPB MPC} drain {na nb vr} {
-        for {set k 0} {$k < [dict get $choices source_units]} {incr k} {
-            lappend lines "X${name}_$k $drain pg vdd vdd nanoref_unit"
-        }
-    }
-    for {set k 0} {$k < [dict get $choices load_units]} {incr k} {
-        lappend lines "XMP1_$k d1 d1 vdd vdd nanoref_unit" "XMP2_$k pg d1 vdd vdd nanoref_unit"
-    }
-    set input [dict get $choices input]
-    for {set k 0} {$k < [dict get $input fingers]} {incr k} {
-        lappend lines "XMN1_$k d1 nb tail gnd [dict get $input device] w=[dict get $input w] l=[dict get $input l]" \
-            "XMN2_$k pg na tail gnd [dict get $input device] w=[dict get $input w] l=[dict get $input l]"
-    }
-    set tail [dict get $choices tail]
-    lappend lines "Vtail tail tailm 0" \
-        "XMNT tailm nt gnd gnd [dict get $tail device] w=[dict get $tail w] l=[dict get $tail l]" \
-        "XMB7 nt nt gnd gnd [dict get $tail device] w=[dict get $tail w] l=[dict get $tail l]"
-    set cap [dict get $choices pg_cap]
-    for {set k 0} {$k < [dict get $cap units]} {incr k} {
-        lappend lines "XCPG_$k pg vdd [dict get $cap device] w=[dict get $cap w] l=[dict get $cap l]"
-    }
-
-    # bias generator
-    set scm [dict get $choices scm]
-    set previous gnd
-    set count [expr {[dict get $scm bottom] + [dict get $scm top]}]
-    for {set k 1} {$k <= $count} {incr k} {
-        set next [expr {$k == $count ? "ns" : ($k == [dict get $scm bottom] ? "x" : "s$k")}]
-        lappend lines "XMB[expr {$k <= [dict get $scm bottom] ? 1 : 2}]_$k $next ns $previous gnd [dict get $scm device] w=[dict get $scm w] l=[dict get $scm l]"
-        set previous $next
-    }
-    set vfcm [dict get $choices vfcm]
-    for {set k 0} {$k < [dict get $vfcm fingers8]} {incr k} {
-        lappend lines "XMB8_$k d8 ng x gnd [dict get $vfcm device] w=[dict get $vfcm w] l=[dict get $vfcm l]"
-    }
-    for {set k 0} {$k < [dict get $vfcm fingers9]} {incr k} {
-        lappend lines "XMB9_$k ng ng gnd gnd [dict get $vfcm device] w=[dict get $vfcm w] l=[dict get $vfcm l]"
-    }
-    set mirror [dict get $choices mirror]
-    lappend lines "XMB4 d8 d8 vdd vdd nanoref_unit"
-    foreach name {MB3 MB5 MB6} drain {ns ng nt} count [list [dict get $mirror n] [dict get $mirror j] [dict get $mirror output]] {
-        for {set k 0} {$k < $count} {incr k} {
-            lappend lines "X${name}_$k $drain d8 vdd vdd nanoref_unit"
-        }
-    }
-
-    # output filter
-    set filter [dict get $choices filter]
-    lappend lines "RF vr vref [format %.6g [dict get $ohms rf]]"
-    for {set k 0} {$k < [dict get $filter cf_units]} {incr k} {
-        lappend lines "XCF_$k vref gnd sky130_fd_pr__cap_mim_m3_1 w=[dict get $filter cap_w] l=[dict get $filter cap_l]"
-    }
+    lappend lines {*}[core_lines $choices {vdd vdd gnd gnd vref vref q1e q1e taild tailm}]
+    lappend lines "* resistors and probes" "Vq1 na q1e 0" "Vtail tail tailm 0" \
+        "R1 nb e2 [format %.6g [dict get $ohms r1]]" "R2A na gnd [format %.6g [dict get $ohms r2]]" \
+        "R2B nb gnd [format %.6g [dict get $ohms r2]]" "R3 vr gnd [format %.6g [dict get $ohms r3]]" \
+        "RF vr vref [format %.6g [dict get $ohms rf]]"
 
     # analysis-only start-up: tens of pA that remove the zero-current states
     lappend lines "Rkick_pg pg gnd 100G" "Rkick_ns vdd ns 100G"
@@ -733,21 +770,10 @@ proc sizing::model_netlist {ohms} {
     return [join $lines \n]
 }
 
-# The sources' unit: its fingers in series from the source, the middle node
-# m after the bottom ones.
+# The sources' unit, nanoref_unit.
 proc sizing::unit_subckt {} {
     variable choices
-    set unit [dict get $choices unit]
-    set lines [list ".subckt nanoref_unit d g s b"]
-    set series [expr {[dict get $unit bottom] + [dict get $unit top]}]
-    set previous s
-    for {set k 1} {$k <= $series} {incr k} {
-        set next [expr {$k == $series ? "d" : ($k == [dict get $unit bottom] ? "m" : "n$k")}]
-        lappend lines "X$k $next g $previous b [dict get $unit device] w=[dict get $unit w] l=[dict get $unit l]"
-        set previous $next
-    }
-    lappend lines ".ends"
-    return [join $lines \n]
+    return [series_subckt nanoref_unit [dict get $choices unit]]
 }
 
 # The kit models in the sized core, as ngspice names them in noise totals.

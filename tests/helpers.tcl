@@ -159,8 +159,9 @@ proc write_text {path text} {
 
 # Runs decks side by side, each in its own folder under the given folder
 # with one thread, and returns what ngspice printed for each.  Decks and the
-# result are dicts by name.
-proc run_ngspice_all {folder decks} {
+# result are dicts by name.  With checked 0 a run that exits non-zero is
+# returned like any other, for decks that stop on purpose with quit 1.
+proc run_ngspice_all {folder decks {checked 1}} {
     set here [pwd]
     set channels [dict create]
     try {
@@ -184,7 +185,7 @@ proc run_ngspice_all {folder decks} {
     set failed {}
     dict for {name channel} $channels {
         set output [read $channel]
-        if {[catch {close $channel}] && $failed eq ""} {
+        if {[catch {close $channel}] && $checked && $failed eq ""} {
             set failed "ngspice failed on $name: $output"
         }
         dict set outputs $name $output
@@ -195,23 +196,23 @@ proc run_ngspice_all {folder decks} {
     return $outputs
 }
 
-proc run_ngspice {folder name deck} {
-    return [dict get [run_ngspice_all $folder [dict create $name $deck]] $name]
+proc run_ngspice {folder name deck {checked 1}} {
+    return [dict get [run_ngspice_all $folder [dict create $name $deck] $checked] $name]
 }
 
 # Runs a bench with signoff on the schematic at tt, returns its output, and
 # keeps it for the tests after.  With mismatch samples a row may miss, which
 # makes signoff exit 1, so that status is taken; the figures are still read.
-proc bench_output {bench samples} {
-    if {[dict exists $::bench_outputs $bench,$samples]} {
-        return [dict get $::bench_outputs $bench,$samples]
+proc bench_output {bench samples {config signoff/prims.toml}} {
+    if {[dict exists $::bench_outputs $config,$bench,$samples]} {
+        return [dict get $::bench_outputs $config,$bench,$samples]
     }
-    set status [catch {exec signoff sim signoff/prims.toml $bench --corner tt --schematic --samples $samples 2>@1} output options]
+    set status [catch {exec signoff sim $config $bench --corner tt --schematic --samples $samples 2>@1} output options]
     if {$status && !($samples > 0 && [lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"
             && [lindex [dict get $options -errorcode] 2] == 1)} {
         error "signoff sim $bench failed: $output"
     }
-    dict set ::bench_outputs $bench,$samples $output
+    dict set ::bench_outputs $config,$bench,$samples $output
     return $output
 }
 

@@ -16,8 +16,10 @@ The subcircuit is `nanoref VDD VREF VSS`. Every device is a kit device or one
 of two subcircuits of kit devices: `nanoref_unit`, the sources' unit (six
 pfet_01v8_lvt fingers of 4.8/20 um in series), and `nanoref_fraction`, the
 same stack at 1.2 um width for the start-up branch. Parallel devices are
-repeated instances, never `m=`. `make netlist` retypes the schematic and the
-benches' tables after the sizing dict changes.
+repeated instances, never `m=`. The topology without its resistors comes
+from `sizing::core_lines`, which also types the sizing's own model of the
+core, so the two cannot drift apart. `make netlist` retypes the schematic
+and the benches' tables after the sizing dict changes.
 
 | Net | Role |
 |-----|------|
