@@ -266,7 +266,7 @@ of 8.1 to 8.4 are our own.
      - Analysis side covered: the load pair (0.21 % of VR) and the PNPs
        (0.07 %) are terms of the sizing script's mismatch budget, the load in
        moderate inversion on the sources' unit of 576 um2. The ``mismatch``
-       row reads 0.683 % sigma/mean over 40 samples on the schematic (run
+       row reads 0.723 % sigma/mean over 40 samples on the schematic (run
        D1). Not built yet: ``make mc``.
    * - S4
      - Meeting the line limit does not bound PSRR at 1 kHz. A core at 0.11 to
@@ -400,7 +400,7 @@ of 8.1 to 8.4 are our own.
        drop, Q1 current and tail from the sizing's operating point at each
        corner and temperature with a window of 0.5 to 1.5 times. In run D1
        none of the 40 mismatch samples at tt was voided, and their R1 drops
-       lay between 0.986 and 1.012 times the expected one. The check's
+       lay between 0.986 and 1.009 times the expected one. The check's
        limits are tested just inside and just outside
        (``schematic-check-1``, ``schematic-check-2``), and planted copies at
        the false state without start-up, with the self-cascode shorted and

@@ -85,8 +85,11 @@ is not checked, since the core may leave regulation there.
 
 ## Figures
 
-Run D1 is `signoff run signoff/nanoref.toml` at the commit that added the
-benches, on the schematic. The analysis column is the hand analysis at tt
+Run D1 is `signoff run signoff/nanoref.toml` on the schematic, at the
+commit that typed the sizing's model and the schematic from one topology.
+That commit reordered the schematic's instances, which changes the
+mismatch samples' draw (the run at the commit that added the benches read
+0.683 %); the other rows read the same in both runs. The analysis column is the hand analysis at tt
 (VR, supply, TC) or the sized core of the sizing (line at the worst corner).
 
 | Row | Limit | Schematic, worst | Corner | Range over corners | Analysis |
@@ -95,12 +98,12 @@ benches, on the schematic. The analysis column is the hand analysis at tt
 | `idd` | at most 1 uA | 0.576 uA | ff_hot | 0.387 to 0.576 uA | 0.554 uA at tt, with 50 nA for start-up |
 | `tc` | at most 100 ppm/C | 22.6 ppm/C | ss | 18.1 to 22.6 ppm/C | 19.8 ppm/C at tt |
 | `line` | at most 0.5 %/V | 0.142 %/V | sf_cold | 0.046 to 0.142 %/V | 0.155 %/V at sf_cold |
-| `mismatch` | sigma/mean at most 1.5 % | 0.683 % | tt, 40 samples | VREF 0.3454 to 0.3553 V | 0.80 % |
+| `mismatch` | sigma/mean at most 1.5 % | 0.723 % | tt, 40 samples | VREF 0.3445 to 0.3553 V | 0.80 % |
 | `vmin` (stretch) | at most 1.2 V | 1.3 V, missed | sf_cold | 0.8 to 1.3 V | |
 
 The bench figures at tt are 0.3504 V, 0.469 uA, 20.3 ppm/C and
 0.063 %/V. No mismatch sample was voided. The R1 drop of the 40 samples lies
-between 0.986 and 1.012 times the expected drop, so the smallest margin to
+between 0.986 and 1.009 times the expected drop, so the smallest margin to
 the 0.5 to 1.5 window is 0.49. In every `op` run the kick moved PG by 0.11
 to 0.13 mV, and VR came back. `tests/nanoref_schematic.test` compares VR,
 the supply current and the TC at tt with the hand analysis, VR's
@@ -114,7 +117,7 @@ every corner through `signoff sim`, on copies whose resistor bodies scale by
 1 + tc1 (T - 25) + tc2 (T - 25)^2 (tc1 = -1.47e-3 /K, tc2 = 2.7e-6 /K^2),
 which signoff's models drop. It prints the figures beside the signed-off
 ones. The state check in those copies still compares against the tables of
-the undrifted sizing. Run DS1, at the same commit as D1:
+the undrifted sizing. Run DS1, at the commit that added the benches:
 
 | Corner | TC, ppm/C | TC with drift | Line, %/V | Line with drift | vmin, V | vmin with drift |
 |--------|-----------|---------------|-----------|-----------------|---------|-----------------|
