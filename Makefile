@@ -11,10 +11,10 @@ SOURCES := $(wildcard tcl/gossamer/*.tcl) tcl/build.tcl
 
 export PDK_ROOT
 
-.PHONY: all layouts signoff test lef sizing netlist drift clean
+.PHONY: all layouts check signoff test lef sizing netlist drift clean
 .DELETE_ON_ERROR:
 
-all: signoff
+all: check signoff
 
 layouts: $(CASES:%=build/mag/%.mag)
 
@@ -22,6 +22,10 @@ build/mag/%.mag: tests/cases/%.dict $(SOURCES)
 	@mkdir -p build/log
 	GOSSAMER_CASE=$< GOSSAMER_BUILD=build $(MAGIC) tcl/build.tcl > build/log/$*.log 2>&1 \
 		|| { cat build/log/$*.log; exit 1; }
+
+# the layout check of every case: one line per group, non-zero on any failure
+check: layouts
+	$(TCLSH) tcl/check.tcl -work build/check $(CASES:%=build/mag/%.mag)
 
 # each configuration's run is judged by its exit status and its last line
 signoff: layouts

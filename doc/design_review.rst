@@ -62,8 +62,16 @@ of 8.1 to 8.4 are our own.
      - Devices are taken from extracted connectivity, dummies are tested on
        each side with no exception for a ring, and positions are the
        transformed centres of the device boxes.
-     - Not built yet: the layout check (``gossamer::check``) and its tcltest
-       cases, one case for each of the three faults.
+     - ``gossamer::check`` (``make check``, run by ``make``) and
+       ``tests/check.test``. A strap that wires ``DABBAD`` as ``DAABBD``
+       fails on both centroids, one unit pitch off as the hand value gives,
+       while the instance names still read ABBA (``check-strap-1`` to
+       ``-3``). A dummy left out at a row's end fails on that side
+       (``check-dummy-1``), and a ptap ring cut in two fails on every layer
+       while the ring net test still reads one net (``check-gap-1``,
+       ``-2``). A kit PNP unit mirrored about its own origin fails as off
+       the pattern's grid, and the same unit mirrored in its own place
+       passes, because positions are box centres (``check-pnp-1``, ``-2``).
    * - O4
      - CI could pass a sign-off that had crashed. ``.ci/run`` built nothing
        before ``signoff run`` and took a run with no verdict line as a pass.
@@ -336,11 +344,16 @@ of 8.1 to 8.4 are our own.
        sources as one common-centroid group (A, B, C on ``GA``, E diode and F
        on E's drain), declared as one group with its unit cell and
        instances. ``tests/scm.test`` checks the five letters' centroids and
-       the bottom and top gates of a unit from the drawn ``.mag``. Still
-       planned: the block's list of the groups that the check must find.
-     - Not built yet: the layout check (``gossamer::check``) and its tcltest
-       cases, and the block's list of groups, which comes with the nanoref
-       layout and its faults in ``signoff/nanoref.toml``.
+       the bottom and top gates of a unit from the drawn ``.mag``. A cell
+       lists the groups that the layout check must find in it, by the nets
+       of their devices.
+     - Check side covered: ``tests/check.test`` draws the five sources as
+       five ``scm`` cells side by side under one listed group, and the check
+       fails it as split over five groups while each cell alone passes
+       (``check-split-1``); the same sources drawn as one ``mirror`` group
+       are found (``check-split-2``). Not built yet: the nanoref layout with
+       its list of groups, and the planted copy of it drawn from separate
+       cells.
    * - 8.4
      - The start-up branch turns off on a core signal alone, so the bias
        generator can be left at zero current. If the drop across R1 reaches

@@ -18,31 +18,7 @@ proc build_case {path folder} {
         error "$path: there is no primitive '$primitive'"
     }
     set drawn [gossamer::$primitive $cell [dict get $case params]]
-
-    # Magic names a cell after the path it is saved to, so write from inside each folder
-    set folder [file normalize $folder]
-    set here [pwd]
-    foreach sub {mag gds lef} {
-        file mkdir [file join $folder $sub]
-    }
-    cd [file join $folder mag]
-    foreach group [dict get $drawn groups] {
-        if {[dict exists $group unitcell]} {
-            load [dict get $group unitcell]
-            save [dict get $group unitcell]
-        }
-    }
-    load $cell
-    select top cell
-    save $cell
-    cd [file join $folder gds]
-    gds write $cell
-    cd [file join $folder lef]
-    lef write $cell
-    cd $here
-    set handle [open [file join $folder mag $cell.drawn] w]
-    puts $handle $drawn
-    close $handle
+    gossamer::write_cell $cell $drawn $folder
 }
 
 if {[catch {build_case $env(GOSSAMER_CASE) [expr {[info exists env(GOSSAMER_BUILD)] ? $env(GOSSAMER_BUILD) : "build"}]} message]} {

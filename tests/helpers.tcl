@@ -1,12 +1,13 @@
 # Procedures shared by the test files that run Magic, ngspice or signoff
 
-# Draws one case through tcl/build.tcl into its own folder; returns {status output}
-proc draw_case {path folder} {
+# Draws one case through tcl/build.tcl (or another copy of it) into its own
+# folder; returns {status output}
+proc draw_case {path folder {script tcl/build.tcl}} {
     set magicrc [gossamer::magic_rcfile]
     file delete -force $folder
     set status [catch {
         exec env GOSSAMER_CASE=$path GOSSAMER_BUILD=$folder \
-            magic -dnull -noconsole -rcfile $magicrc tcl/build.tcl 2>@1
+            magic -dnull -noconsole -rcfile $magicrc $script 2>@1
     } output]
     return [list $status $output]
 }

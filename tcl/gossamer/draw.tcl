@@ -60,3 +60,41 @@ proc gossamer::set_outline {ring} {
     property FIXED_BBOX [join [lmap value $outline {string cat $value i}]]
     return $outline
 }
+
+# Writes a drawn cell and the unit cells of its groups as .mag files into
+# folder/mag, with the primitive's declaration beside them as CELL.drawn
+# (which the layout check reads), and its GDS and LEF when asked.
+# Magic names a cell after the path it is saved to, so each view is written
+# from inside its folder.
+proc gossamer::write_cell {cell drawn folder {views {mag gds lef}}} {
+    set folder [file normalize $folder]
+    set here [pwd]
+    foreach view $views {
+        file mkdir [file join $folder $view]
+    }
+    try {
+        cd [file join $folder mag]
+        foreach group [dict get $drawn groups] {
+            if {[dict exists $group unitcell]} {
+                load [dict get $group unitcell]
+                save [dict get $group unitcell]
+            }
+        }
+        load $cell
+        select top cell
+        save $cell
+        if {"gds" in $views} {
+            cd [file join $folder gds]
+            gds write $cell
+        }
+        if {"lef" in $views} {
+            cd [file join $folder lef]
+            lef write $cell
+        }
+    } finally {
+        cd $here
+    }
+    set handle [open [file join $folder mag $cell.drawn] w]
+    puts $handle $drawn
+    close $handle
+}

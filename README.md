@@ -30,7 +30,8 @@ package is used.
 
 ## Commands
 
-    make         # draws every case into build/ and runs signoff on every configuration
+    make         # draws every case into build/, runs the layout check and signoff on every configuration
+    make check   # the layout check of every case: one line per matched group, non-zero on any failure
     make test    # the tcltest cases; ends with "N passed, N failed, N listed misses", non-zero on any failure
     make sizing  # the reference's hand analysis: every budget at every corner, and its sizing dict
     make netlist # the reference's schematic and its benches' tables, typed from the sizing dict
@@ -46,6 +47,13 @@ Extractions that the tests run work on a flattened copy of the cell under
 included, and `make test` fails if anything under `$PDK_ROOT` is new or
 changed when it ends.
 
+The layout check (`tcl/check.tcl`, `gossamer::check`) proves from each
+drawn `.mag` what extraction and LVS cannot see: every device of a matched
+group on the group's centre, taken from the extracted connectivity rather
+than from instance names, dummy units along every side the pattern lines
+with them, and a closed guard ring with every contact row its kind promises.
+`doc/prims.md` describes it.
+
 `make` ends, for each configuration, with the last line of its `signoff run`
 and fails unless that run exited 0 with `SIGNOFF PASS` or `SIGNOFF OPEN`.
 CI runs `.ci/run`, which installs the Debian packages, checks the tools, runs
@@ -55,7 +63,7 @@ CI runs `.ci/run`, which installs the Debian packages, checks the tools, runs
 
 - `tcl/gossamer/` the Tcl package (`package require gossamer` inside
   `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc`);
-  `tcl/build.tcl` draws one case.
+  `tcl/build.tcl` draws one case and `tcl/check.tcl` runs the layout check.
 - `tests/` tcltest files and their runner `tests/all.tcl`; `tests/cases/`
   the cases, their schematics and committed LEF views (written by Magic
   through `make lef`); `tests/fixtures/`.

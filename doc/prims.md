@@ -308,7 +308,8 @@ with its drain voltage held equal, and the kit's models hold no gradient
 across the die, so these rows can only catch a wrong connection or unit
 count. A gradient is what the common-centroid pattern cancels, and no
 simulation here can show it. The drawn centroids are checked in
-`tests/mirror.test` from the unit placements.
+`tests/mirror.test` from the unit placements, and by the layout check from
+the extracted connectivity (see Layout check).
 
 `mirror_1to4_sigma` is met only by the draw of its fixed samples. Its hand
 value is 2.13 %, past the row's 2.0 %, and 200 schematic samples at tt
@@ -525,8 +526,74 @@ alone has none (`signoff/pending`, a row starting 'tool:'). In its place
 net on its port with no device. The check refuses a ring cut in two, a device
 in the extraction, a wrong port, a missing file and an unknown line. A ptap
 ring cut in two still extracts as one net, joined through the substrate, so
-this check cannot see that cut. The layout check of a later issue tests
-closure.
+this check cannot see that cut. The layout check (below) tests closure.
+
+## Layout check
+
+`gossamer::check` proves from a drawn cell that each matched group keeps the
+library's invariants, which neither extraction nor LVS can see. It reads the
+cell's `.mag` and the declaration that the primitive wrote beside it
+(`CELL.drawn`: the groups with their patterns and unit cells, and the ring),
+and has Magic extract a flattened copy of the cell under `build/check`. A
+group's units are the instances of its unit cell (a MOS unit cell of the case
+or the kit's PNP cell), each placed by the centre of its transformed box.
+Which device a unit holds is read from the extraction, by the nets its
+terminals join, never from the instance names. A unit whose every terminal
+is on one net is a dummy. In a self-cascode unit the bottom and the top are
+two devices, each with its own centroid.
+
+For every declared group the check proves:
+
+| Property | How it is proved |
+|----------|------------------|
+| Common centroid | each device's centroid (its units' centres, weighted by its fingers in each) lies within one internal unit (5 nm) of the group centre in x and y, the group centre being the mean centre of the units that hold a device |
+| Grid | the units stand at as many x and y positions as the pattern has columns and rows, and no two units share a place |
+| Counts | as many units hold devices, and as many are dummies, as the pattern places |
+| Dummies | every side that the pattern lines with dummies (left and right when every row starts and ends with `D`, top and bottom for an all-`D` first or last row) has a dummy unit at every place along it; a ring is no unit, so it never counts |
+| Ring | every unit lies inside the ring's opening; the tap diffusion, li and metal1 cover the whole loop between the ring's declared boxes; every contact row that the ring's kind promises (one for `ptap` and `ntap`, two for `ptap2` and `ntap2`) has licon and mcon along the whole loop |
+
+A cell may also list groups that must be found in it, each by the nets of its
+devices (`listed {{name sources nets {ps.DA ps.DB ps.DC ps.DE ps.DF}}}` in its
+declaration, where `ps` is the instance of the group's cell).
+A cell built from other cells is read through its instances, so a listed
+group whose devices lie in more than one declared group fails as split, and
+a listed net that no device of a declared group joins fails as missing. This
+is how the reference's five self-cascode sources must be found as one group
+rather than as five cells side by side.
+
+`make check` runs the check over every case and prints one line per group
+(or per ring, for the ring cases). `make` runs it before sign-off, and
+`tests/check.test` runs it over every case as part of `make test`. A missing
+or garbled `.mag`, a missing declaration, a group that declares no devices,
+a unit that holds no device or sits on no labelled net, an extraction that
+is not flat or not in 5 nm units, and a device of a kind the check does not
+read all fail, never pass.
+
+    mirror_dummy_rows mirror: pass (2 devices on the centre in 24 units, dummies on left, right, top, bottom, ptap2 ring closed with 2 contact rows)
+
+`tests/check.test` plants one layout for each failure the check must see.
+Each is a patch in `tests/faults/` applied to a copy of the package, an edit
+of one line in a copy of a drawn cell, or a parts file in `tests/fixtures/`
+drawn by `tests/draw_parts.tcl`:
+
+| Planted layout | Case | The check says |
+|----------------|------|----------------|
+| units placed `DABBAD` but strapped `DAABBD` (`check_strap_aabb.patch`) | mirror_nmos_id | both devices' centroids off the centre by one unit pitch, -8.58 and +8.58 um, as by hand (2 x (4 + 2 x 0.145) um); the instance names still read ABBA |
+| the dummy that starts row 2 left out (`check_dummy_missing.patch`) | mirror_pmos_cc | the left side has no dummy in row 2, and one dummy fewer than the pattern |
+| a ptap ring cut in two by gaps one internal unit high (`check_ring_cut.patch`) | ring_ptap | diffusion, li and metal1 open, and the contact row broken; the ring net test still reads one net |
+| the second contact row of a two-row ring left out (`ring_row_removed.patch`) | mirror_dummy_rows | contact row 2 of 2 has no licon and no mcon, and nothing else |
+| the centre PNP unit mirrored about its own origin | pnp_array | the units stand at 6 x positions where the pattern has 5 columns |
+| the same unit mirrored in its own place | pnp_array | passes, because positions are box centres |
+| the five sources as five `scm` cells side by side, listed as one group (`split_sources.parts`) | | each cell passes alone, and the listed group is split over 5 groups |
+| the same sources as one `mirror` group (`joined_sources.parts`) | | the group passes and the listed group is found in it |
+
+The ring fault of the specification, `ring_row_removed`, is a `[[fault]]`
+entry of `signoff/prims.toml` whose command is `make check`: signoff applies
+the patch to a copy, redraws the cases and expects the check to fail with a
+missing contact row. The patch leaves the second row out of every two-row
+ring (`ring_ntap2`, `ring_ntap2_min`, `ring_ptap2_min`, `mirror_dummy_rows`
+and `mirror_pair_hvt_min`), and on such a copy DRC and LVS stay clean, so the
+check alone catches it.
 
 ## Views and extraction
 
