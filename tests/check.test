@@ -39,15 +39,20 @@ proc parts_cell {parts run} {
     return [file join $run mag [file rootname [file tail $parts]].mag]
 }
 
-# Copies a drawn cell's folder and changes one line of the copy's .mag or
-# .drawn; returns the copied .mag's path
-proc edited_copy {mag run file pattern replacement} {
+# Copies a drawn cell's folder; returns the copied .mag's path
+proc copied_cell {mag run} {
     file delete -force $run
     file mkdir $run
     foreach path [glob [file join [file dirname $mag] *]] {
         file copy $path $run
     }
-    set copy [file join $run [file tail $mag]]
+    return [file join $run [file tail $mag]]
+}
+
+# Copies a drawn cell's folder and changes one line of the copy's .mag or
+# .drawn; returns the copied .mag's path
+proc edited_copy {mag run file pattern replacement} {
+    set copy [copied_cell $mag $run]
     set target [expr {$file eq "mag" ? $copy : "[file rootname $copy].drawn"}]
     set text [read_text $target]
     if {![regsub -line -- $pattern $text $replacement text]} {
@@ -147,7 +152,7 @@ test check-missing-1 {a missing .mag fails} -body {
 } -match glob -result {{0 {none: FAIL: no layout '*none.mag'}}}
 
 test check-missing-2 {a .mag without its declaration fails} -body {
-    set copy [edited_copy [file join $folder cases ring_ptap mag ring_ptap.mag] [file join $folder nodrawn] mag {^magic$} magic]
+    set copy [copied_cell [file join $folder cases ring_ptap mag ring_ptap.mag] [file join $folder nodrawn]]
     file delete [file rootname $copy].drawn
     check_cell $copy
 } -match glob -result {{0 {ring_ptap: FAIL: no declaration '*ring_ptap.drawn' beside the layout}}}

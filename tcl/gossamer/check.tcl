@@ -227,6 +227,10 @@ proc gossamer::unit_devices {units devices} {
     return $filled
 }
 
+proc gossamer::counted {count singular plural} {
+    return "$count [expr {$count == 1 ? $singular : $plural}]"
+}
+
 proc gossamer::um {value} {
     return [format %.3f [expr {$value * $gossamer::grid}]]
 }
@@ -706,7 +710,7 @@ proc gossamer::check_lines {mag work} {
                         foreach key [dict keys [dict get $unit devices]] { dict set kinds $key 1 }
                     }
                 }
-                lappend lines [list 1 "$cell $name: pass ([dict size $kinds] devices on the centre in [llength [dict get $instance units]] units, dummies on [join [lined_sides [dict get $group pattern]] {, }], [dict get $group_ring kind] ring closed with [llength [dict get $group_ring centrelines]] contact rows)"]
+                lappend lines [list 1 "$cell $name: pass ([counted [dict size $kinds] device devices] on the centre in [llength [dict get $instance units]] units, dummies on [join [lined_sides [dict get $group pattern]] {, }], [dict get $group_ring kind] ring closed with [counted [llength [dict get $group_ring centrelines]] {contact row} {contact rows}])"]
             }
         }
         foreach entry $listed {
@@ -723,7 +727,7 @@ proc gossamer::check_lines {mag work} {
         if {[llength $problems]} {
             lappend lines [list 0 "$cell ring: FAIL: [join $problems {; }]"]
         } else {
-            lappend lines [list 1 "$cell ring: pass ([dict get $ring kind] ring closed with [llength [dict get $ring centrelines]] contact rows)"]
+            lappend lines [list 1 "$cell ring: pass ([dict get $ring kind] ring closed with [counted [llength [dict get $ring centrelines]] {contact row} {contact rows}])"]
         }
     }
     return $lines
