@@ -574,7 +574,7 @@ read all fail, never pass.
 `tests/check.test` plants one layout for each failure the check must see.
 Each is a patch in `tests/faults/` applied to a copy of the package, an edit
 of one line in a copy of a drawn cell, or a parts file in `tests/fixtures/`
-drawn by `tests/draw_parts.tcl`:
+drawn by `tests/draw_parts.tcl`. What the check says of each is from run D:
 
 | Planted layout | Case | The check says |
 |----------------|------|----------------|
@@ -592,8 +592,11 @@ entry of `signoff/prims.toml` whose command is `make check`: signoff applies
 the patch to a copy, redraws the cases and expects the check to fail with a
 missing contact row. The patch leaves the second row out of every two-row
 ring (`ring_ntap2`, `ring_ntap2_min`, `ring_ptap2_min`, `mirror_dummy_rows`
-and `mirror_pair_hvt_min`), and on such a copy DRC and LVS stay clean, so the
-check alone catches it.
+and `mirror_pair_hvt_min`). One `signoff run signoff/prims.toml` on a patched
+copy of the tree, run once outside CI on 2026-12-25, passed DRC on all 24
+cells and matched `mirror_dummy_rows` and `mirror_pair_hvt_min` in LVS (48
+devices and 6 ports each); the ring cases' LVS stays open on its `tool:` row
+as on the clean tree. The check alone catches the fault.
 
 ## Views and extraction
 
