@@ -1,5 +1,7 @@
 # Procedures shared by the test files that run Magic, ngspice or signoff
 
+package require gossamer
+
 # Draws one case through tcl/build.tcl (or another copy of it) into its own
 # folder; returns {status output}
 proc draw_case {path folder {script tcl/build.tcl}} {
@@ -145,12 +147,8 @@ proc printed_figure {output figure run} {
     return $value
 }
 
-proc read_text {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
+# the package's reader, loaded above
+interp alias {} read_text {} gossamer::read_text
 
 proc write_text {path text} {
     set handle [open $path w]
