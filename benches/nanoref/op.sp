@@ -9,29 +9,7 @@ Ikick xdut.pg 0 pwl(0 0 20u 0 20.1u 0.2n 40u 0.2n 40.1u 0)
 .control
 .include tables.inc
 .include corner.inc
-set rail = $supply
-
-* running state at the corner's own temperature and supply
-let k = 0
-let found = -1
-while k lt table_supplies
-  if abs(table_supply[k] - $supply) lt 1e-6
-    let found = $corner * table_supplies + k
-  end
-  let k = k + 1
-end
-if found lt 0
-  echo "Error: nanoref op: no table at $supply V"
-  quit 1
-end
-set idx = $&found
-set next = $idx
-set weight = 0
-set src = ln
-.include nodesets.inc
-op
-.include read.inc
-.include check.inc
+.include running.inc
 let vref_v = v(vref)
 let idd_ua = -i(vdd) * 1e6
 let r1_drop_ratio = drop_ratio
