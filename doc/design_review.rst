@@ -84,6 +84,11 @@ of 8.1 to 8.4 are our own.
      - The build and verdict half is covered now by ``.ci/run`` and the
        tcltest cases of its verdict handling, in which a FAIL or ERROR
        verdict, a log with no verdict line and a non-zero exit each fail. The
+       noise command that signoff runs exits non-zero, so that its row is not
+       measured, when it runs outside signoff, when the operating point fails,
+       on a netlist with no or a garbled kit resistor, on a garbled spectrum,
+       and when its integral or its devices' totals differ from ngspice's
+       total by more than 2 % (``tests/nanoref_noise.test``, run N1). The
        schematic half is not built yet and comes with ``make schematic`` and
        its tests.
    * - O5
@@ -171,9 +176,14 @@ of 8.1 to 8.4 are our own.
        this reasoning, and the noise leg is listed as well if the measured
        core noise leaves it under 100 uVrms. The pole is chosen for the noise
        row, not for the fault.
-     - Not built yet: the nanoref layout and its faults in
-       ``signoff/nanoref.toml``, and the ``noise`` and ``psrr`` rows from the
-       nanoref psrr, noise and startup benches.
+     - Predicted on the schematic: ``tests/nanoref_noise.test`` applies
+       ``tests/faults/nanoref_filter_cap_deleted.patch`` to a copy and runs
+       the noise bench (with twins) and the psrr bench at every corner (run
+       N1 in ``doc/nanoref.md``). Noise reads 96.1 to 175.5 uVrms, past the
+       limit at eight corners, so that leg fails. PSRR reads -69.6 dB at
+       worst (ff_hot), so that leg passes and is the listed miss
+       ``twins-cf-psrr``. Not built yet: the layout fault in
+       ``signoff/nanoref.toml``, which needs the block layout.
    * - B1
      - The drain voltages that followed the supply in the first clamp also
        broke PSRR and TC. Core PSRR at 1 kHz was about -18 dB, and the
@@ -185,8 +195,10 @@ of 8.1 to 8.4 are our own.
      - Analysis side covered: the sizing script's ``tc`` line adds the sized
        core's clamp offset at each temperature to the hand curve (at most
        29.7 ppm/C, sf), and its ``psrr_1k`` line gives VREF's and VR's supply
-       gain at 1 kHz at every corner (-91 dB or less at VREF). Not built yet:
-       the ``psrr`` and ``tc`` rows from the nanoref benches.
+       gain at 1 kHz at every corner (-91 dB or less at VREF). The ``psrr``
+       bench holds the schematic to its row at every corner (-91.7 dB at
+       worst, ff_hot, run P1) and the ``temp`` bench to the ``tc`` row. The
+       extracted netlist is not judged yet, because there is no layout.
    * - B2
      - The mismatch budget left out the tap divider and the VFCM mirror. A
        40-sample Monte Carlo of a core sized to the plan gave 14.6 %
@@ -212,15 +224,20 @@ of 8.1 to 8.4 are our own.
        high RC corner, so the start-up runs last at least five time constants
        past the ramp, and the 1 ms stretch row needs the optional RF bypass or
        stays unmet.
-     - Not built yet: the ``noise`` row and the start-up rows from the
-       nanoref psrr, noise and startup benches.
+     - Noise side covered: RF CF is 4.16 ms by hand and 4.47 ms simulated
+       at ff, 125 C with the drift restored (``sizing-filter-1``), and the
+       ``noise`` bench holds the schematic to its row at every corner with
+       the noise twins (86.9 uVrms at worst, sf_cold, run P1 in
+       ``doc/nanoref.md``). No RF bypass is drawn, so the 1 ms stretch rows
+       stay unmet (``stretch:nanoref_startup``). Not built yet: the start-up
+       rows, and the extracted netlist, since there is no layout.
    * - B4
      - The PSRR leg of ``filter_cap_deleted`` seen from the budget side. It is
        the same case as L5.
      - moderate
      - Nothing beyond L5. The leg is listed as an expected miss.
-     - Not built yet: the nanoref layout and its faults in
-       ``signoff/nanoref.toml``.
+     - Predicted as for L5: -69.6 dB at worst without CF, the listed miss
+       ``twins-cf-psrr``. Not built yet: the layout fault.
    * - B5
      - No failing case. Supply current came out at 0.34 to 0.44 uA at every
        corner in a core sized to the plan, and no case was found in which the
@@ -285,10 +302,13 @@ of 8.1 to 8.4 are our own.
      - PG's capacitance returns to VDD, VR's unfiltered supply gain at 1 kHz
        is a budget line at every corner, and the PSRR leg of
        ``filter_cap_deleted`` is predicted by simulation.
-     - Partly covered. PG's capacitor (one 30 x 30 um MIM unit) returns to
-       VDD in the schematic, and the sizing prints VR's and VREF's supply
-       gain at 1 kHz at every corner. Not built yet: the ``psrr`` bench and
-       row.
+     - Covered on the schematic. PG's capacitor (one 30 x 30 um MIM unit)
+       returns to VDD, the sizing prints VR's and VREF's supply gain at 1 kHz
+       at every corner, and the ``psrr`` bench holds the row at all nine
+       corners (-91.7 dB at worst, ff_hot, with VR's own gain at -61.6 dB,
+       run P1). ``sizing-bench-psrr-1`` holds both gains at tt to the
+       analysis within 3 dB, and the CF-deleted copy predicts the PSRR leg
+       (see L5). The extracted netlist is not judged yet.
    * - S5
      - The tail headroom line failed at 125 C. With body effect a 20/20 um
        input device at 10 nA needs 0.30 to 0.34 V of VGS, which left TAIL at
@@ -379,9 +399,16 @@ of 8.1 to 8.4 are our own.
        and both legs of ``filter_cap_deleted`` leave out the resistors.
      - serious
      - The noise bench puts a noise twin beside every kit resistor.
-     - Analysis side covered: the sizing's core uses plain resistors, and
-       ``tests/nanoref_sizing.test`` holds each resistor's hand noise term to
-       the simulated one. Not built yet: the noise bench and its twins.
+     - Covered on the schematic. The ``noise`` bench is a command
+       (``benches/nanoref/noise.tcl`` with ``benches/twins.tcl``) that puts a
+       twin beside every kit resistor on a copy of signoff's netlist. In
+       ``tests/nanoref_noise.test`` (run N1) one 2170 um strip into 20 pF reads
+       14.27 uVrms with its twin against 14.39 of kT/C and 0.053 uVrms
+       without, a netlist with no kit resistor, a garbled resistor line and a
+       failed operating point each fail, and the twins add 11.73 uVrms in
+       quadrature at tt, the resistors' terms. The faulted noise without CF
+       is predicted with twins (see L5). The sizing's plain resistors and
+       ``tests/nanoref_sizing.test`` cover the analysis side.
    * - 9.2
      - res_xhigh_po drifts by about -0.14 %/K in silicon and in the kit's
        ngspice library, while the combined library that signoff loads drops
@@ -402,7 +429,11 @@ of 8.1 to 8.4 are our own.
        most 0.103 %/V, so every binding row holds. The hand analysis predicts
        36.8 ppm/C at tt with the drift against the study's 21.0 ppm/C,
        because it holds dVBE fixed while the R1 drop falls as the PNP current
-       rises. Not built yet: the start-up rows with the drift.
+       rises. Noise side: an ``.ac`` of the schematic's RF and CF with the
+       drift restored at ff, 125 C gives RF CF of 4.47 ms against 4.16 ms by
+       hand (``sizing-filter-1``, run N1), over the 3.2 ms floor, and the
+       ``noise`` row holds at ff_hot on the schematic (55.1 uVrms, run P1).
+       Not built yet: the start-up rows with the drift.
    * - 9.3
      - A state-check window centred on the ideal R1 drop voids working
        mismatch samples and passes a state a few mV high.

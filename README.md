@@ -7,8 +7,9 @@ plain or self-cascode units, and a self-cascode pair now, and res_xhigh_po
 and cap_mim_m3_1 arrays next. From them come a
 nanopower sub-1V PNP voltage reference (`nanoref`) and a 32.768 kHz Pierce
 crystal oscillator (`xosc32k`). The reference has a schematic typed from
-its hand analysis, which sign-off holds to the DC rows at nine corners. Its
-layout is not drawn yet, and the oscillator is not started.
+its hand analysis, which sign-off holds to the DC, PSRR and noise rows at
+nine corners. Its layout is not drawn yet, and the oscillator is not
+started.
 
 Each case is a dict in `tests/cases/` with a hand-written schematic netlist
 beside it. `make` draws its `.mag`, GDS and LEF in `build/`, and sign-off
@@ -75,8 +76,11 @@ CI runs `.ci/run`, which installs the Debian packages, checks the tools, runs
 - `blocks/nanoref/` the reference's sizing dict and its schematic
   `nanoref.spice`, written by `netlist.tcl` (both generated and committed).
 - `benches/` SPICE benches: `benches/prims/` for the primitives and
-  `benches/nanoref/` for the reference (`op`, `temp`, `line` with their
-  shared control fragments and the tables written by `tables.tcl`);
+  `benches/nanoref/` for the reference (`op`, `temp`, `line`, `psrr` with
+  their shared control fragments and the tables written by `tables.tcl`,
+  and `noise.tcl`, the noise command); `benches/twins.tcl` puts a noise
+  twin beside every kit resistor on a copy of the netlist, because the
+  kit's res_xhigh_po carries no thermal noise in ngspice's `.noise`;
   `signoff/` the configurations (`prims.toml`, `nanoref.toml`), the locked
   specification and the pending list.
 - `tests/faults/` the planted copies, patches that the tests apply to a

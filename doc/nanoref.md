@@ -1,9 +1,9 @@
-# nanoref: schematic, DC benches and hand analysis
+# nanoref: schematic, benches and hand analysis
 
 The reference is sized by `analysis/nanoref_sizing.tcl`, which writes the
 sizing dict `blocks/nanoref/sizing.tcl`. `blocks/nanoref/netlist.tcl` types
 the schematic `blocks/nanoref/nanoref.spice` from that dict, and signoff
-holds the schematic to the DC rows through the benches in
+holds the schematic to the DC, PSRR and noise rows through the benches in
 `benches/nanoref/`. The layout is not drawn yet, so signoff judges no
 extracted netlist, and the rows stay in `signoff/pending` with their
 schematic figures. The plan is gossamer-tiles architecture (sections
@@ -71,6 +71,12 @@ that corner and temperature, and the deck stops with an error when
 | `op` | operating point at the corner, then a 1 ms transient with 0.2 nA drawn from PG for 20 us | `vref_v`, `idd_ua`, and `r1_drop_ratio` and `kick_pg_mv` for the record |
 | `temp` | an operating point every 5 C from -40 to 125 C, each from its own nodesets | `tc_ppm`, VREF at -40, 25 and 125 C |
 | `line` | an operating point every 10 mV from 1.95 V down to 0.8 V | `ls_pct_per_v` (1.4 to 1.95 V), `vmin_v` |
+| `psrr` | the running state, then `.ac` from 100 Hz to 10 kHz with the supply as the source | `psrr_1k_db`, and VR's unfiltered `psrr_vr_1k_db` for the record |
+| `noise` | a command: the running state, the noise twins, then `.noise` at VREF from 10 Hz to 100 kHz | `vn_uvrms`, and ngspice's own total `vn_ngspice_uvrms` for the record |
+
+`op`, `psrr` and the noise command reach the running state through one
+fragment, `running.inc`: the nodesets of the line table at the corner's own
+supply, an operating point and the state check.
 
 The kick must move PG, and VR must end within 1 % of its operating point.
 The temperature and supply sweeps are loops of operating points rather than
@@ -100,6 +106,8 @@ mismatch samples' draw (the run at the commit that added the benches read
 | `line` | at most 0.5 %/V | 0.142 %/V | sf_cold | 0.046 to 0.142 %/V | 0.155 %/V at sf_cold |
 | `mismatch` | sigma/mean at most 1.5 % | 0.723 % | tt, 40 samples | VREF 0.3445 to 0.3553 V | 0.80 % |
 | `vmin` (stretch) | at most 1.2 V | 1.3 V, missed | sf_cold | 0.8 to 1.3 V | |
+| `psrr` (run P1) | at most -40 dB | -91.7 dB | ff_hot | -101.6 to -91.7 dB | -91.2 dB at ff_hot, sized core |
+| `noise` (run P1) | at most 100 uVrms | 86.9 uVrms | sf_cold | 38.4 to 86.9 uVrms | 87.9 uVrms at sf_cold, sized core |
 
 The bench figures at tt are 0.3504 V, 0.469 uA, 20.3 ppm/C and
 0.063 %/V. No mismatch sample was voided. The R1 drop of the 40 samples lies
@@ -109,6 +117,114 @@ to 0.13 mV, and VR came back. `tests/nanoref_schematic.test` compares VR,
 the supply current and the TC at tt with the hand analysis, VR's
 temperature curvature with the hand's in sign, and the line sensitivity at
 tt with the sized core's, each within 0.7 to 1.4 times.
+
+## PSRR, noise and the output filter
+
+### The noise twins
+
+The kit's `res_xhigh_po` has a voltage-dependent body, which ngspice builds
+as a behavioural source without thermal noise, so a plain `.noise` of the
+schematic leaves out kT/CF and the noise of R1 to R3 and RF. The noise
+bench is therefore a command, `tclsh benches/nanoref/noise.tcl`, which
+signoff runs at each corner in its run folder with its header and netlist.
+`benches/twins.tcl` reads the netlist, finds every kit resistor under
+`nanoref` (a subcircuit with kit resistors placed more than once, a garbled
+instance line or a netlist without one is refused), and writes a copy in the
+run folder. In the copy each resistor has a 0 V source at each terminal and
+a twin beside it: a plain resistor of value `tw_r_k` in parallel with a
+voltage-controlled current source of `-1/tw_r_k`, which cancel in DC and AC
+at any value. The deck reaches the running state with the state check, runs
+an `.ac` at 1 kHz with the first source of every resistor at 1 V (at 90
+degrees), and takes each body's small-signal resistance as its first head's
+resistance (at the run's temperature, from the head model's tc1 and tc2)
+times the body's drop over that head's drop. The run fails unless the two
+heads' drops agree and the ratio is real, each within 1e-3. The twins then
+take those values by `alterparam`, the sources lose their AC value, the
+circuit is reset and checked again, and `.noise` runs at VREF from 10 Hz to
+100 kHz at 20 points a decade. The command integrates the output density
+itself (power density times f over ln f by trapezoids) and prints it as
+`vn_uvrms`, and fails if it differs from ngspice's own total by more than
+2 %, or if the devices' totals do not add up to that total within 2 %. It
+also prints each twin's resistance and each instance group's term.
+
+At tt each twin reads its resistor's value in the sizing dict within 0.5 %,
+and at every corner the twins read the same at -40 and 125 C, as the
+combined models' resistors do. The tests (`tests/nanoref_noise.test`, run N1)
+measured:
+
+| Case | Figure | Expected |
+|------|--------|----------|
+| one kit strip of 2170 um into 20 pF, with its twin | 14.267 uVrms | kT/C 14.394 uVrms, 14.28 uVrms in the 10 Hz to 100 kHz band |
+| the same without its twin | 0.053 uVrms | near zero |
+| the twin's resistance, at 27 C | within 2 % of 2170 um at 7.37 kOhm/um | |
+| the twin at -40 C with a DC current | within 0.1 % of the strip's V/I | |
+| nanoref at tt, with and without twins | 55.25 and 53.99 uVrms | the resistors' terms, 11.73 uVrms in quadrature, add 11.73 |
+
+### Figures
+
+Run P1 is `signoff run signoff/nanoref.toml` at the commit that added the
+psrr and noise benches; run H2 is the sizing's (see Budgets), whose sized
+core has plain resistors and no start-up branch.
+
+| Corner | psrr_1k_db | VR's gain, dB | H2, dB | vn_uvrms | ngspice's total | H2, uVrms |
+|--------|-----------|---------------|--------|----------|-----------------|-----------|
+| tt | -96.5 | -63.9 | -95.7 | 55.25 | 55.22 | 55.88 |
+| ss_cold | -101.6 | -66.9 | -100.3 | 53.99 | 53.95 | 54.73 |
+| ss_hot | -97.1 | -62.3 | -96.6 | 41.52 | 41.49 | 42.11 |
+| ff_cold | -94.0 | -63.9 | -93.1 | 70.05 | 70.02 | 70.65 |
+| ff_hot | -91.7 | -61.6 | -91.2 | 55.09 | 55.07 | 55.59 |
+| sf_cold | -98.5 | -66.0 | -97.4 | 86.95 | 86.90 | 87.90 |
+| sf_hot | -95.2 | -62.6 | -94.6 | 70.08 | 70.05 | 70.88 |
+| fs_cold | -97.5 | -64.9 | -96.4 | 49.95 | 49.92 | 50.51 |
+| fs_hot | -94.3 | -61.7 | -93.7 | 38.43 | 38.41 | 38.89 |
+
+The psrr row (at most -40 dB) holds by 51.7 dB at its worst corner, ff_hot,
+and the noise row (at most 100 uVrms) by 13.1 uVrms at sf_cold. PG's
+capacitor (one 30 x 30 um MIM unit) returns to VDD, so VR's own supply gain
+at 1 kHz is -61.6 dB at worst and the filter takes VREF 30 dB below it.
+
+The noise at tt by term, the bench (run P1) against the sizing's sized core
+(run H2), in uVrms: Q1 42.17 (42.66), Q2 32.95 (33.33), RF with CF 11.38
+(11.58), MN1 and MN2 3.90 each (3.97), MPB 2.85 (2.90), R1 2.32 (2.36), MPC
+1.87 (1.90), MP1 and MP2 1.5 each, R3 1.24, R2B 1.01, MPA 1.00, R2A 0.35.
+The RF term is kT/C of CF with the load and RF's own capacitance within the
+band (11.5 uVrms by hand for a 25 Hz pole). At sf_cold the PNPs' flicker
+noise grows (Q1 69.5, Q2 50.8 uVrms) and sets the worst corner.
+`tests/nanoref_sizing.test` holds the bench's Q1, Q2, RF, R1, MN1 and MN2
+terms and its total at tt to the analysis within 10 %, and its VREF and VR
+supply gains at 1 kHz within 3 dB.
+
+### The filter
+
+RF is 39092 um of the 0.35 um strip (288 MOhm at tt) and CF twelve 30 x 30 um
+MIM units (21.8 pF at tt), sized by the noise budget with RF CF at least
+3.2 ms at every corner and temperature with the resistor drift restored. The
+least is at ff, 125 C: 4.16 ms by hand (RF CF), and 4.47 ms from an `.ac` of
+the schematic's RF and CF with the drift restored into the 1 pF load
+(`sizing-filter-1`, run N1), which also carries the load and RF's own
+capacitance. No RF bypass is drawn, so VREF settles to 1 % no sooner than
+4.6 filter time constants after the core has started: 19 ms even at ff,
+125 C, the fastest filter with the drift restored (4.16 ms by hand), against
+the stretch rows' 1 ms.
+Those rows stay unmet and are measured when the start-up bench exists.
+
+### The fault filter_cap_deleted, predicted
+
+The fault deletes CF from the layout and the schematic; the layout does not
+exist yet. `tests/nanoref_noise.test` applies
+`tests/faults/nanoref_filter_cap_deleted.patch` (CF's twelve units deleted)
+to a copy of the schematic and runs the noise (with twins) and psrr benches
+at every corner through `signoff sim` (run N1):
+
+| Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot | sf_cold | sf_hot | fs_cold | fs_hot |
+|--------|----|---------|--------|---------|--------|---------|--------|---------|--------|
+| noise, uVrms | 119.7 | 123.6 | 106.0 | 134.2 | 116.8 | 175.5 | 149.1 | 107.6 | 96.1 |
+| psrr, dB | -73.7 | -78.3 | -73.8 | -71.9 | -69.6 | -75.7 | -72.4 | -74.7 | -71.5 |
+
+The noise leg fails at eight corners (all but fs_hot), so it will catch the
+fault. The psrr leg passes at every corner (-69.6 dB at worst, ff_hot): RF
+with its own capacitance and the load still filters VR's -62 dB supply gain.
+It is a listed miss, `twins-cf-psrr`, as review findings L5 and B4 expect.
 
 ## Drift study
 
