@@ -6,7 +6,8 @@ architecture (O, L and B, with S from its round on the revised plan) and the
 four start-up and matching cases of a second review of the plan (8.1 to 8.4),
 the four cases of the review of the revised start-up plan (9.1 to 9.4),
 with the cases of a layout review of the landed mirrors and of the changed
-plan's stress rule (10.1 to 10.5). Each row gives the failing case with its
+plan's stress rule (10.1 to 10.5), and the case of the review of the block
+layout plan that is covered so far (11.4). Each row gives the failing case with its
 key numbers, its severity, the fix or the reason there is none, and the test
 or run that covers it. The second review gave no severities, so the ratings
 of 8.1 to 8.4 are our own.
@@ -535,3 +536,27 @@ of 8.1 to 8.4 are our own.
        the hand analysis carries the shift in the tail-current, tail-headroom
        and supply-current budgets.
      - Not built yet: the stress study and the hand analysis.
+   * - 11.4
+     - Tap strips eight rows apart violate LU.3, and strips move centroids.
+       With 2.4/20 um units and the primitive's per-row buses (a pitch of 6.1
+       um with two letters, 8.1 um with five), Magic's full deck gave 0 LU.3
+       errors with strips four rows apart, 14 at six and 28 at eight. Strips
+       also make the row pitch uneven: in seven rows with strips after rows
+       1 and 4, a letter in rows 1, 4, 4 and one in rows 3, 3, 3 share an
+       index centroid but differ by a third of a strip height.
+     - moderate
+     - ``mirror`` draws tap strips where the ring leaves diffusion beyond the
+       latch-up reach, in the fewest mirrored gaps that bring every
+       diffusion within it, from the drawn pitch and the reach in the rule
+       table; a pattern that needs strips must be point-symmetric or is
+       refused, and a group that strips cannot bring within reach is refused
+       naming ``w``.
+     - ``mirror-strip-1`` to ``-10`` in ``tests/mirror.test`` (the reach just
+       met and one unit past it, the refusals, a narrow group, the worst row
+       in either place, the mirrored gap sets, point symmetry, and the strips
+       of the drawn cases); ``check-strip-1`` and ``-2`` and the three cases
+       ``scm_pfet_five_rows``, ``scm_lvt_ptap2`` and ``clamp_four_rows`` in
+       ``tests/check.test`` (every centroid on the centre with strips drawn);
+       the same cases clean in DRC on the full deck and in LVS in
+       ``signoff run signoff/prims.toml``. The 2.4/20 um source group itself
+       is not drawn yet (it needs series-gate units).

@@ -114,6 +114,26 @@ test check-row-1 {a two-row ring with one contact row left out fails on that row
     check_cell [planted_case tests/faults/ring_row_removed.patch mirror_dummy_rows [file join $folder row]]
 } -result {{0 {mirror_dummy_rows mirror: FAIL: contact row 2 of 2 has no licon; contact row 2 of 2 has no mcon}}}
 
+test check-strip-1 {tap strips drawn without their contact rows fail on both rows of each strip} -body {
+    check_cell [planted_case tests/faults/check_strip_uncontacted.patch clamp_four_rows [file join $folder strip]]
+} -result {{0 {clamp_four_rows mirror: FAIL: tap strip 1 of 2 has no licon; tap strip 1 of 2 has no mcon; tap strip 2 of 2 has no licon; tap strip 2 of 2 has no mcon}}}
+
+test check-strip-2 {a strip declared one ring kind off, and one short of the ring, are each found} -body {
+    set source [file join $folder cases clamp_four_rows mag clamp_four_rows.mag]
+    set copy [copied_cell $source [file join $folder strip_declared]]
+    set path [file rootname $copy].drawn
+    set drawn [read_text $path]
+    set group [lindex [dict get $drawn groups] 0]
+    set strips [dict get $group strips]
+    set first [dict replace [lindex $strips 0] tap ntap]
+    lassign [dict get [lindex $strips 1] box] x0 y0 x1 y1
+    set second [dict replace [lindex $strips 1] box [list [expr {$x0 + 200}] $y0 $x1 $y1]]
+    dict set group strips [list $first $second]
+    dict set drawn groups [list $group]
+    write_text $path $drawn
+    check_cell $copy
+} -result {{0 {clamp_four_rows mirror: FAIL: tap strip 1 of 2 is ntap in a ptap ring; tap strip 2 of 2 does not reach the ring's opening at both ends}}}
+
 test check-pnp-1 {a kit PNP unit mirrored about its own origin stands a cell width off its place} -body {
     set source [file join $folder cases pnp_array mag pnp_array.mag]
     check_cell [edited_copy $source [file join $folder pnp_origin] mag \

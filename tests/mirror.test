@@ -254,3 +254,87 @@ params {device sky130_fd_pr__nfet_01v8 w 1 l 1 pattern {DAABD DBBAD}}}
     list $status [string match "*key 'pattern': pattern letters do not share one centroid*" $output] \
         [file exists [file join $run build mag]]
 } -result {1 1 0}
+
+# Tap strips between rows (latch-up rules LU.2 and LU.3)
+#
+# A made-up geometry of three rows with diffusion 2 units tall and bus pads
+# r units above and below each row, no gap to the ring and no inset: the
+# middle row stands r + p from the ring's contact rows, so a row pitch p of
+# reach - r puts it exactly at the reach, and one unit more puts it past.
+
+proc strip_geometry {pitch} {
+    set r 600
+    return [dict create height 3 row_pitch $pitch base $r strip_space 102 strip_shift 0 under_reach $r over_reach $r \
+        left 0 right 100000 ring_gap 0 inset 0 contact 34 w 2 diffusion_x {0 100000}]
+}
+
+test mirror-strip-1 {diffusion exactly at the latch-up reach of the rule table draws no strip} -body {
+    set reach [gossamer::internal $gossamer::latchup_reach]
+    gossamer::strip_plan mirror [strip_geometry [expr {$reach - 600}]]
+} -result [list {} [gossamer::internal $gossamer::latchup_reach]]
+
+test mirror-strip-2 {one unit past the reach draws a pair of strips, mirrored about the centre} -body {
+    set reach [gossamer::internal $gossamer::latchup_reach]
+    lindex [gossamer::strip_plan mirror [strip_geometry [expr {$reach - 599}]]] 0
+} -result {0 1}
+
+test mirror-strip-3 {the reach is the rule table's, 14.915 um, which Magic's deck grows from a tap contact for LU.2 and LU.3} -body {
+    set gossamer::latchup_reach
+} -result 14.915
+
+test mirror-strip-4 {a diffusion that no strip between rows brings within reach is refused, naming w} -body {
+    set geometry [dict replace [strip_geometry 1000] w 7000 row_pitch 8000]
+    gossamer::strip_plan mirror $geometry
+} -returnCodes error -match glob -result {mirror: key 'w': a diffusion 35.000 um tall lies up to * um from a tap contact even with a tap strip between every two rows, past the 14.915 um reach of latch-up rules LU.2 and LU.3, in rows 500.000 um wide}
+
+# The ring's sides stand at x = 0 and 5000, so no diffusion lies more than
+# 2500 units across from them, under the reach of 2983.
+test mirror-strip-5 {a group narrower than twice the reach needs no strip however tall} -body {
+    set geometry [dict replace [strip_geometry 20000] right 5000 diffusion_x {100 4900}]
+    gossamer::strip_plan mirror $geometry
+} -result {{} 2500.0}
+
+# By hand, with a pitch of 1000: raising the bottom row's pads to 4000 puts
+# the rows at y = 4000, 5000 and 6000 in a ring from 0 to 6600, so the bottom
+# row's lower edge is farthest from the nearer side, min(4000, 6600 - 4000)
+# = 2600. Raising the top row's pads instead puts
+# the rows at 600, 1600 and 2600 in a ring from 0 to 6600, and the top row's
+# upper edge, 2602, is farthest from both sides.
+test mirror-strip-6 {the worst distance is found whichever row holds it: the bottom row, then the top} -body {
+    set low [dict replace [strip_geometry 1000] base 4000 under_reach 4000]
+    set high [dict replace [strip_geometry 1000] over_reach 4000]
+    list [gossamer::latchup_worst $low {}] [gossamer::latchup_worst $high {}]
+} -result {2600 2602}
+
+test mirror-strip-7 {strip sets are mirrored pairs, with the middle gap for an odd count} -body {
+    list [gossamer::strip_sets {{0 3} {1 2}} {} 2] [gossamer::strip_sets {{0 3} {1 2}} {} 3] \
+        [gossamer::strip_sets {{0 4} {1 3}} 2 3] [gossamer::strip_sets {{0 4} {1 3}} 2 4]
+} -result {{{1 2} {0 3}} {} {{1 2 3} {0 2 4}} {{0 1 3 4}}}
+
+test mirror-strip-8 {point symmetry: the clamp's four rows are, a pattern off it names its first odd unit} -body {
+    list [gossamer::pattern::asymmetric {DDDDDDDD DABBAABD DBAABBAD DABBAABD DBAABBAD DDDDDDDD}] \
+        [gossamer::pattern::asymmetric {DDDDD DDADD DDDDD DBBBD DADAD DDDDD DDDDD}]
+} -result {{} {2 1}}
+
+test mirror-strip-9 {a wide exact-centroid pattern that needs strips and is not point-symmetric is refused, naming pattern, and nothing is written} -body {
+    set run [file join $folder strip_refused]
+    file mkdir $run
+    set path [file join $run strip_refused.dict]
+    write_text $path {primitive mirror
+params {device sky130_fd_pr__nfet_01v8_lvt w 8 l 6.25 fingers 2 pattern {DDDDD DDADD DDDDD DBBBD DADAD DDDDD DDDDD} gate separate}}
+    lassign [draw_case $path [file join $run build]] status output
+    list $status [string match "*key 'pattern': the group needs tap strips between its rows*row 2, column 3 has none*" $output] \
+        [file exists [file join $run build mag]]
+} -result {1 1 0}
+
+test mirror-strip-10 {the three wide cases draw a mirrored pair of strips each, and the narrow ones none} -body {
+    set counts {}
+    foreach case {clamp_four_rows scm_lvt_ptap2 scm_pfet_five_rows mirror_1to4 scm_sources} {
+        set run [file join $folder strips $case]
+        lassign [draw_case tests/cases/$case.dict $run] status output
+        if {$status} { error $output }
+        set group [lindex [dict get [read_text [file join $run mag $case.drawn]] groups] 0]
+        lappend counts $case [llength [dict get $group strips]]
+    }
+    set counts
+} -result {clamp_four_rows 2 scm_lvt_ptap2 2 scm_pfet_five_rows 2 mirror_1to4 0 scm_sources 0}

@@ -558,6 +558,48 @@ proc gossamer::ring_problems {paint ring} {
     return $problems
 }
 
+# Problems of a group's tap strips as painted, against those it declared:
+# each is of the ring's tap and reaches the ring's opening at both ends, its
+# tap, li and metal1 cover its box, and licon and mcon its contact row.
+proc gossamer::strip_problems {paint strips ring} {
+    variable ring_layers
+    lassign [dict get $ring inner] ix0 iy0 ix1 iy1
+    set problems {}
+    set number 0
+    foreach strip $strips {
+        incr number
+        set name "tap strip $number of [llength $strips]"
+        foreach key {tap box contacts} {
+            if {![dict exists $strip $key]} {
+                error "$name: the declaration has no '$key'"
+            }
+        }
+        set tap [dict get $strip tap]
+        if {$tap ne [dict get $ring tap]} {
+            lappend problems "$name is $tap in a [dict get $ring tap] ring"
+            continue
+        }
+        lassign [dict get $strip box] x0 y0 x1 y1
+        if {$x0 > $ix0 || $x1 < $ix1} {
+            lappend problems "$name does not reach the ring's opening at both ends"
+        }
+        foreach {part layers target} [list diffusion [dict get $ring_layers $tap,diffusion] box \
+                li [dict get $ring_layers li] box metal1 [dict get $ring_layers metal1] box \
+                licon [dict get $ring_layers $tap,licon] contacts mcon [dict get $ring_layers mcon] contacts] {
+            set rect [dict get $strip $target]
+            set gaps [loop_gaps $paint $layers [list $rect]]
+            if {![llength $gaps]} continue
+            if {[area $gaps] == [area [list $rect]]} {
+                lappend problems "$name has no $part"
+            } else {
+                lassign [lindex $gaps 0] gx0 gy0 gx1 gy1
+                lappend problems "$name has no $part at ([um $gx0], [um $gy0]) to ([um $gx1], [um $gy1]) um"
+            }
+        }
+    }
+    return $problems
+}
+
 # Units, in their own cell's units, that do not lie inside the ring's opening.
 proc gossamer::enclosure_problems {units ring} {
     lassign [dict get $ring inner] ix0 iy0 ix1 iy1
@@ -598,6 +640,9 @@ proc gossamer::group_problems {instance} {
     } else {
         lappend problems {*}[enclosure_problems $units $ring]
         lappend problems {*}[ring_problems [dict get $instance paint] $ring]
+        if {[dict exists $group strips]} {
+            lappend problems {*}[strip_problems [dict get $instance paint] [dict get $group strips] $ring]
+        }
     }
     return $problems
 }
@@ -655,6 +700,14 @@ proc gossamer::instance_name {instance} {
     return $name
 }
 
+# The tap strips of a pass line, if the group has any.
+proc gossamer::strip_text {group} {
+    if {![dict exists $group strips] || ![llength [dict get $group strips]]} {
+        return ""
+    }
+    return " and [counted [llength [dict get $group strips]] {tap strip} {tap strips}] joined to it"
+}
+
 # The check of one drawn cell.  Returns {ok line} pairs, one per declared
 # group, per listed group and for a ring drawn alone; any error (a missing
 # or garbled file, a failed extraction) is one failing line.
@@ -710,7 +763,7 @@ proc gossamer::check_lines {mag work} {
                         foreach key [dict keys [dict get $unit devices]] { dict set kinds $key 1 }
                     }
                 }
-                lappend lines [list 1 "$cell $name: pass ([counted [dict size $kinds] device devices] on the centre in [llength [dict get $instance units]] units, dummies on [join [lined_sides [dict get $group pattern]] {, }], [dict get $group_ring kind] ring closed with [counted [llength [dict get $group_ring centrelines]] {contact row} {contact rows}])"]
+                lappend lines [list 1 "$cell $name: pass ([counted [dict size $kinds] device devices] on the centre in [llength [dict get $instance units]] units, dummies on [join [lined_sides [dict get $group pattern]] {, }], [dict get $group_ring kind] ring closed with [counted [llength [dict get $group_ring centrelines]] {contact row} {contact rows}][strip_text $group])"]
             }
         }
         foreach entry $listed {

@@ -31,6 +31,10 @@ namespace eval gossamer {
         bus 60 bus_pitch 100 bus_gap 60 row_gap 80 ring_gap 100
         trunk 80 trunk_pitch 160
     }
+
+    # a row gap that holds a tap strip grows by the strip's width and this,
+    # which keeps its metal1 clear of the buses' via pads
+    dict set mirror_spacing strip_gap 20
 }
 
 proc gossamer::mirror {cell params} {
@@ -167,10 +171,13 @@ proc gossamer::scm_strip {primitive params} {
 proc gossamer::draw_mos_group {cell primitive params layout nets strip ports} {
     variable devices
     variable mirror_spacing
+    variable rings
+    variable ring_rules
+    variable latchup_reach
 
     set device [dict get $params device]
     set polarity [dict get $devices $device polarity]
-    foreach key {bus bus_pitch bus_gap row_gap ring_gap trunk trunk_pitch} {
+    foreach key {bus bus_pitch bus_gap row_gap ring_gap trunk trunk_pitch strip_gap} {
         set $key [dict get $mirror_spacing $key]
     }
     set half_bus [expr {$bus / 2}]
@@ -226,12 +233,39 @@ proc gossamer::draw_mos_group {cell primitive params layout nets strip ports} {
     set row_pitch [expr {$span + $row_gap}]
     set base [expr {$under_first + ($under_counts - 1) * $bus_pitch + $half_bus}]
 
+    # tap strips between rows where the ring alone leaves diffusion beyond
+    # the latch-up reach, placed symmetrically about the group's centre
+    set ring_kind [dict get $params ring]
+    set tap [dict get $rings $ring_kind tap]
+    set strip_width [dict get $ring_rules $tap,1]
+    lassign [dict get $unit diffusion] diff_left diff_right
+    # each strip moves within its gap so that the strips stand symmetric
+    # about the units' centre rather than about the centre of the rows' buses
+    set under_reach [expr {$under_first + ($under_counts - 1) * $bus_pitch + 42}]
+    set over_reach [expr {$over_first + ($over_counts - 1) * $bus_pitch + 42}]
+    set strip_shift [expr {round(($over_reach - $under_reach - [dict get $unit bottom] - $top) / 2.0)}]
+    set geometry [dict create height $height row_pitch $row_pitch base $base \
+        strip_space [expr {$strip_width + $strip_gap + 2 * abs($strip_shift)}] strip_shift $strip_shift \
+        under_reach $under_reach over_reach $over_reach \
+        left [expr {[dict get $unit left] - 20}] right [expr {($columns - 1) * $step + $pitch - [dict get $unit left] + 20}] \
+        ring_gap $ring_gap inset [ring_contact_inset $ring_kind] contact [dict get $ring_rules contact] \
+        w [internal [dict get $params w]] diffusion_x [list $diff_left [expr {($columns - 1) * $step + $diff_right}]]]
+    lassign [strip_plan $primitive $geometry] strips worst
+    if {[llength $strips]} {
+        set odd [pattern::asymmetric $rows]
+        if {[llength $odd]} {
+            lassign $odd column row
+            error "$primitive: key 'pattern': the group needs tap strips between its rows (latch-up rules LU.2 and LU.3), which make the row pitch uneven, so every unit needs a unit of the same letter opposite it through the centre; the unit in row [expr {$row + 1}], column [expr {$column + 1}] has none"
+        }
+    }
+    lassign [group_places $geometry $strips] row_ys strip_centres
+
     # units, named by letter and count in reading order
     set instances [dict create]
     set taps {}
     for {set row 0} {$row < $height} {incr row} {
         set word [lindex $rows $row]
-        set y [expr {$base + ($height - 1 - $row) * $row_pitch}]
+        set y [lindex $row_ys $row]
         lassign [lindex $row_nets $row] under over
         for {set column 0} {$column < $columns} {incr column} {
             set letter [string index $word $column]
@@ -269,7 +303,7 @@ proc gossamer::draw_mos_group {cell primitive params layout nets strip ports} {
             continue
         }
         lappend seen [list $side $row $x]
-        set y [expr {$base + ($height - 1 - $row) * $row_pitch}]
+        set y [lindex $row_ys $row]
         if {$side eq "under"} {
             set by [expr {$y - $under_first - $index * $bus_pitch}]
             paint_rect metal1 [expr {$x - 23}] [expr {$by - 42}] [expr {$x + 23}] [expr {$y + 10}]
@@ -285,15 +319,12 @@ proc gossamer::draw_mos_group {cell primitive params layout nets strip ports} {
         }
     }
 
-    # ring around the rows and their buses
-    set left [expr {[dict get $unit left] - 20}]
-    set right [expr {($columns - 1) * $step + $pitch - [dict get $unit left] + 20}]
-    set bottom [expr {$base - $under_first - ($under_counts - 1) * $bus_pitch - 42}]
-    set top_edge [expr {$base + ($height - 1) * $row_pitch + $over_first + ($over_counts - 1) * $bus_pitch + 42}]
-    set drawn [draw_ring [dict get $params ring] [grow [list $left $bottom $right $top_edge] $ring_gap] \
-        [expr {$polarity eq "p"}]]
+    # ring around the rows and their buses, and the tap strips joined to it
+    set box [grow [lindex [group_places $geometry $strips] 2] $ring_gap]
+    set drawn [draw_ring $ring_kind $box [expr {$polarity eq "p"}]]
     lassign [dict get $drawn outer] ox0 oy0 ox1 oy1
     lassign [dict get $drawn inner] ix0 iy0 ix1 iy1
+    set strip_boxes [draw_strips $tap $box [dict get $drawn inner] [dict get $geometry inset] $strip_centres]
 
     # one metal3 trunk per net outside the ring, buses over the ring to it
     set trunk_top [expr {$oy1 + 2 * $ring_gap + $trunk}]
@@ -323,9 +354,197 @@ proc gossamer::draw_mos_group {cell primitive params layout nets strip ports} {
 
     set group [dict create name $primitive device $device pattern $rows \
         letters [dict get $layout letters] unit [dict get $strip kind] instances $instances \
-        unitcell ${cell}_unit nets $nets diffusion $diffusion step $step]
+        unitcell ${cell}_unit nets $nets diffusion $diffusion step $step strips $strip_boxes \
+        latchup [dict create reach [internal $latchup_reach] worst $worst ring_only [latchup_worst $geometry {}]]]
     set outline [set_outline $drawn]
     return [dict create ports $ports groups [list $group] ring $drawn outline $outline]
+}
+
+# Tap strips between rows
+#
+# Magic's full deck asks every diffusion to lie within the latch-up reach of a
+# tap contact of the other kind (LU.2, LU.3). A ring alone reaches only so far
+# into a group; strips of the ring's tap, drawn between rows and joined to
+# the ring at both ends, reach the rows in between. Gap s lies between row s
+# and row s + 1, row 0 on top. The geometry is a dict in internal units:
+# height (rows), row_pitch, base (y of the bottom row), strip_space (what a
+# strip adds to its gap), strip_shift (how far below its gap's middle a
+# strip stands), under_reach and over_reach (from a row's y to the
+# edge of its lowest and highest bus pads), left and right (x of the rows'
+# box), ring_gap, inset (from the ring's box to its innermost contact row),
+# contact (contact size), w (a unit's diffusion height above its row's y)
+# and diffusion_x (the rows' diffusion from left to right).
+
+# Each row's y, each strip's centre and the box of the rows and their buses.
+proc gossamer::group_places {geometry strips} {
+    dict with geometry {}
+    set ys {}
+    for {set row 0} {$row < $height} {incr row} {
+        set below 0
+        foreach gap $strips {
+            if {$gap >= $row} {
+                incr below
+            }
+        }
+        lappend ys [expr {$base + ($height - 1 - $row) * $row_pitch + $below * $strip_space}]
+    }
+    set centres {}
+    foreach gap $strips {
+        set upper [expr {[lindex $ys $gap] - $under_reach}]
+        set lower [expr {[lindex $ys [expr {$gap + 1}]] + $over_reach}]
+        lappend centres [expr {($upper + $lower) / 2 - $strip_shift}]
+    }
+    set box [list $left [expr {[lindex $ys end] - $under_reach}] $right [expr {[lindex $ys 0] + $over_reach}]]
+    return [list $ys $centres $box]
+}
+
+# The greatest distance from any diffusion of the rows to the nearest tap
+# contact, ring or strip, measured as Magic's deck grows: square, so the
+# larger of the distances across and along.
+proc gossamer::latchup_worst {geometry strips} {
+    lassign [group_places $geometry $strips] ys centres box
+    lassign [grow [grow $box [dict get $geometry ring_gap]] [dict get $geometry inset]] cx0 cy0 cx1 cy1
+    lassign [dict get $geometry diffusion_x] dx0 dx1
+    set middle [expr {min(max(($cx0 + $cx1) / 2.0, $dx0), $dx1)}]
+    set across [expr {min($middle - $cx0, $cx1 - $middle)}]
+    set half [expr {[dict get $geometry contact] / 2.0}]
+    set rows [list [list -Inf $cy0] [list $cy1 Inf]]
+    foreach centre $centres {
+        lappend rows [list [expr {$centre - $half}] [expr {$centre + $half}]]
+    }
+    set rows [lsort -real -index 0 $rows]
+    set worst 0
+    foreach y $ys {
+        set a $y
+        set b [expr {$y + [dict get $geometry w]}]
+        set points [list $a $b]
+        foreach lower [lrange $rows 0 end-1] upper [lrange $rows 1 end] {
+            set point [expr {([lindex $lower 1] + [lindex $upper 0]) / 2.0}]
+            if {$point > $a && $point < $b} {
+                lappend points $point
+            }
+        }
+        set along 0
+        foreach point $points {
+            set nearest Inf
+            foreach interval $rows {
+                lassign $interval lo hi
+                set distance [expr {$point < $lo ? $lo - $point : ($point > $hi ? $point - $hi : 0)}]
+                set nearest [expr {min($nearest, $distance)}]
+            }
+            set along [expr {max($along, $nearest)}]
+        }
+        set worst [expr {max($worst, min($along, $across))}]
+    }
+    return $worst
+}
+
+# The gaps that take strips, fewest first and then the least worst distance,
+# as {gaps worst}; none when the ring reaches every diffusion. Strips stand
+# in pairs of gaps mirrored about the centre, and in the middle gap. A group
+# that a strip in every gap cannot bring within the reach is refused.
+proc gossamer::strip_plan {primitive geometry} {
+    variable latchup_reach
+    set reach [internal $latchup_reach]
+    set worst [latchup_worst $geometry {}]
+    if {$worst <= $reach} {
+        return [list {} $worst]
+    }
+    set gaps [expr {[dict get $geometry height] - 1}]
+    set pairs {}
+    set middle {}
+    for {set gap 0} {$gap < $gaps} {incr gap} {
+        set mirror [expr {$gaps - 1 - $gap}]
+        if {$gap < $mirror} {
+            lappend pairs [list $gap $mirror]
+        } elseif {$gap == $mirror} {
+            set middle $gap
+        }
+    }
+    set all [lsort -integer [concat {*}$pairs $middle]]
+    set full [expr {[llength $all] ? [latchup_worst $geometry $all] : $worst}]
+    if {$full > $reach} {
+        lassign [dict get $geometry diffusion_x] dx0 dx1
+        error [format "%s: key 'w': a diffusion %s um tall lies up to %s um from a tap contact even with a tap strip between every two rows, past the %s um reach of latch-up rules LU.2 and LU.3, in rows %s um wide" \
+            $primitive [um [dict get $geometry w]] [um $full] $latchup_reach [um [expr {$dx1 - $dx0}]]]
+    }
+    for {set count 1} {$count <= [llength $all]} {incr count} {
+        set best {}
+        set least Inf
+        foreach chosen [strip_sets $pairs $middle $count] {
+            set value [latchup_worst $geometry $chosen]
+            if {$value <= $reach && $value < $least} {
+                set best $chosen
+                set least $value
+            }
+        }
+        if {[llength $best]} {
+            return [list $best $least]
+        }
+    }
+    error "$primitive: no set of tap strips was found, though a strip in every gap reaches"
+}
+
+# Every set of count gaps made of mirrored pairs and, for an odd count, the
+# middle gap, each sorted.
+proc gossamer::strip_sets {pairs middle count} {
+    if {$count % 2} {
+        if {$middle eq ""} {
+            return {}
+        }
+        return [lmap chosen [strip_sets $pairs "" [expr {$count - 1}]] {lsort -integer [concat $chosen $middle]}]
+    }
+    set wanted [expr {$count / 2}]
+    set sets [list {}]
+    foreach pair $pairs {
+        set grown {}
+        foreach chosen $sets {
+            lappend grown $chosen
+            if {[llength $chosen] / 2 < $wanted} {
+                lappend grown [concat $chosen $pair]
+            }
+        }
+        set sets $grown
+    }
+    set result {}
+    foreach chosen $sets {
+        if {[llength $chosen] == $count} {
+            lappend result [lsort -integer $chosen]
+        }
+    }
+    return $result
+}
+
+# Paints a strip of the ring's tap at each centre across the ring's opening,
+# with li and metal1 over it, so that tap, li and metal1 join the ring at
+# both ends. Its contact row stops short of the ring's innermost one by the
+# mcon spacing (ct.2) and a little: run into it, the joined contact areas of a
+# two-row ring were cut into mcons closer than mcon.2 allows. Returns each
+# strip as {tap box contacts} in internal units.
+proc gossamer::draw_strips {tap box inner inset centres} {
+    variable ring_rules
+    set width [dict get $ring_rules $tap,1]
+    set contact [dict get $ring_rules contact]
+    set clear [expr {[internal [rule ct.2]] + 2}]
+    lassign $inner ix0 iy0 ix1 iy1
+    lassign $box bx0 by0 bx1 by1
+    set diffusion [expr {$tap eq "ntap" ? "nsubdiff" : "psubdiff"}]
+    set cut [expr {$tap eq "ntap" ? "nsubdiffcont" : "psubdiffcont"}]
+    set strips {}
+    foreach centre $centres {
+        set y0 [expr {$centre - $width / 2}]
+        set y1 [expr {$y0 + $width}]
+        set strip [list $ix0 $y0 $ix1 $y1]
+        foreach layer [list $diffusion locali metal1] {
+            paint_rect $layer {*}$strip
+        }
+        set cy0 [expr {$centre - $contact / 2}]
+        set contacts [list [expr {$bx0 - $inset + $clear}] $cy0 [expr {$bx1 + $inset - $clear}] [expr {$cy0 + $contact}]]
+        paint_rect $cut {*}$contacts
+        paint_rect viali {*}$contacts
+        lappend strips [dict create tap $tap box $strip contacts $contacts]
+    }
+    return $strips
 }
 
 # Drain and gate net of each letter from the diode and gate keys.

@@ -98,3 +98,20 @@ proc gossamer::pattern::centroid_text {letter centroids} {
     lassign [dict get $centroids $letter] x y
     return [format "%s at column %.3g, row %.3g" $letter $x $y]
 }
+
+# The first unit (column, row) whose letter differs from the unit opposite it
+# through the pattern's centre, or an empty list when the pattern is
+# point-symmetric.
+proc gossamer::pattern::asymmetric {rows} {
+    set height [llength $rows]
+    for {set row 0} {$row < $height} {incr row} {
+        set word [lindex $rows $row]
+        set opposite [string reverse [lindex $rows [expr {$height - 1 - $row}]]]
+        for {set column 0} {$column < [string length $word]} {incr column} {
+            if {[string index $word $column] ne [string index $opposite $column]} {
+                return [list $column $row]
+            }
+        }
+    }
+    return {}
+}

@@ -61,6 +61,20 @@ proc gossamer::draw_ring {kind box {fill 0}} {
         width $width centrelines $centrelines]
 }
 
+# How far outside a ring's box (internal units) the inner edge of its
+# innermost contact row stands: the nwell's enclosure of an ntap, then the
+# tap's margin.
+proc gossamer::ring_contact_inset {kind} {
+    variable rings
+    variable ring_rules
+    set tap [dict get $rings $kind tap]
+    set rows [dict get $rings $kind rows]
+    set well [expr {$tap eq "ntap" ? [internal [rule difftap.10]] : 0}]
+    set width [dict get $ring_rules $tap,$rows]
+    set first [expr {($width - [dict get $ring_rules contact] - ($rows - 1) * [dict get $ring_rules pitch]) / 2}]
+    return [expr {$well + $first}]
+}
+
 proc gossamer::ring {cell params} {
     set params [check_params ring $params {
         ring {kind ring}

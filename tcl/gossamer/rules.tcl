@@ -8,10 +8,18 @@ namespace eval gossamer {
         li.3       0.17
         m1.2       0.14
         m1.7       0.14
+        ct.2       0.19
         nwell.2a   1.27
         n/psdm.1   0.38
         n/psdm.5b  0.125
     }
+
+    # Latch-up rules LU.2 and LU.3 of Magic's full DRC deck (sky130A.tech):
+    # every N diffusion within 15 um of a P tap, every P diffusion within
+    # 15 um of an N tap. The deck grows each tap contact (psc, nsc) by
+    # 14.915 um in steps and flags diffusion left outside, so the reach is
+    # taken from the contact's edge, in um.
+    variable latchup_reach 14.915
 
     # Magic's GDS output grows and shrinks psdm and nsdm by 0.185 um
     # (cifoutput of sky130A.tech), which closes implant gaps up to 0.37 um

@@ -114,4 +114,8 @@ not all `D`, and a pattern whose letters do not share one centroid (in one
 row as in several, so `DABBAD` is drawn and `DABABD` refused) are refused
 with an error naming the key or row, before anything is drawn. The keys of
 `mirror` (with plain or self-cascode units, on shared diffusion or an island
-per unit) and `scm` are described in `doc/prims.md`.
+per unit) and `scm` are described in `doc/prims.md`. A group wider and taller
+than the latch-up reach of its ring (LU.2 and LU.3, about 15 um) gets tap
+strips between its rows, mirrored about its centre; such a pattern must be
+point-symmetric. `tests/cases/typed_cases.tcl` types the schematic netlists
+of the three cases that show it.

@@ -232,6 +232,72 @@ diffusion ends.
 | `S` | metal3 | every source, and the dummies |
 | `B` | metal1 | the ring: substrate for NMOS, nwell for PMOS |
 
+### Tap strips inside wide groups
+
+Magic's full DRC deck holds the latch-up rules LU.2 (every N diffusion within
+15 um of a P tap) and LU.3 (every P diffusion within 15 um of an N tap). It
+grows every tap contact by 14.915 um and flags diffusion left outside, and
+the package's rule table (`latchup_reach` in `tcl/gossamer/rules.tcl`) states
+that reach once. A ring alone reaches about 15 um into a group, so a group
+wider and taller than about 30 um fails. `mirror` (and `scm`, which draws
+through it) measures, before it places any unit, the greatest distance from
+any diffusion to the nearest contact of the ring, square as the deck grows
+it. When that distance passes the reach it draws tap strips of the ring's
+kind between rows: each a one-contact-row tap (0.41 um for ptap, 0.48 um
+for ntap) across the ring's opening, with li and metal1 over it, joined to
+the ring's tap, li and metal1 at both ends. Its contact row stops 0.2 um
+short of the ring's (ct.2): run into it, the joined contact areas of a
+two-row ring were cut into mcons too close together.
+
+Which gaps take strips comes from the drawn row pitch and the reach, not
+from a row count: the primitive tries every set of gaps mirrored about the
+centre (pairs of gaps, and the middle gap for an odd count), fewest strips
+first and then the least worst distance, and draws the first set that
+brings every diffusion within reach. A strip's gap grows by the strip, 0.1
+um, and twice the distance that the strip moves off the gap's middle so
+that the strips stand symmetric about the units' centre rather than about
+the centre of the rows' buses (0.75 um in the two self-cascode cases below,
+whose gate straps and bus counts make the two differ; none in the clamp).
+
+Strips make the row pitch uneven, so a letter's centroid stays on the
+centre only when the pattern is point-symmetric: every unit has a unit of
+the same letter opposite it through the centre. A pattern that needs strips
+and is not point-symmetric is refused with an error naming `pattern` and its
+first unit without a partner, even when its centroids are exact by index
+(`mirror-strip-9`). A group that even a strip in every gap cannot bring
+within reach (a unit's diffusion taller than about 30 um across a wide
+group) is refused naming `w`, with the diffusion's height and the distance,
+before any unit is placed. The group's declaration lists its strips (tap,
+box, contact row) and its worst distance with and without them, and the
+layout check tests each strip: of the ring's tap, reaching the ring at both
+ends, tap, li and metal1 over its box, licon and mcon along its contact
+row (`check-strip-1`, `check-strip-2`).
+
+Three cases that the package drew with the ring alone and that failed the
+full deck (LU.3 19 times, LU.2 42 and 44 times) now carry strips and are
+clean in DRC and LVS (`signoff run signoff/prims.toml`, run A), and the
+layout check finds every letter's centroid on the centre. Figures are from
+the cases' declarations as `make` draws them (run A):
+
+| Case | Dict | Strips | Farthest diffusion, ring alone | With strips | Area without strips | With strips | Cost |
+|------|------|--------|-------------------------------|-------------|---------------------|-------------|------|
+| `scm_pfet_five_rows` | pfet_01v8 self-cascode, w 1.08, l 1.77 and 0.15, 2 and 4 fingers, `DDDDDDD DAABCBD DABABAD DBCBAAD DDDDDDD` on islands, ntap | 2 ntap | 20.17 um | 5.71 um | 2337.7 um2 | 2565.9 um2 | 9.8 % |
+| `scm_lvt_ptap2` | nfet_01v8_lvt self-cascode, w 0.42, l 3.295 and 0.815, 6 and 2 fingers, `DDDDDD DCABAD DCBBCD DABACD DDDDDD` on islands, ptap2 | 2 ptap | 17.97 um | 4.88 um | 6145.4 um2 | 6770.0 um2 | 10.2 % |
+| `clamp_four_rows` | the reference's clamp pair, nfet_01v8_lvt 8/6.25, 2 fingers, 24 fingers a side in `DDDDDDDD DABBAABD DBAABBAD DABBAABD DBAABBAD DDDDDDDD`, ptap | 2 ptap | 35.21 um | 10.77 um | 8495.7 um2 | 8608.6 um2 | 1.3 % |
+
+The area without strips is the drawn outline less the height the strips
+add, at the same width. In the two self-cascode cases most of the cost is
+the symmetry shift (2 x 1.5 um of height); the strips themselves add 1.0
+and 1.2 um. Every other case needs no strip and is drawn as before (the
+same committed LEF views): the widest, `scm_sources` (870.8 x 22.1 um), has
+its farthest diffusion 7.6 um from the ring.
+
+The test `mirror-strip-1` puts the middle of three rows exactly at the
+reach and gets no strip; `mirror-strip-2` puts it one internal unit (5 nm)
+past and gets a mirrored pair. `mirror-strip-4` to `-6` cover the refusal,
+a narrow group that needs none however tall, and the worst row found at the
+bottom and at the top.
+
 ### Mirror cases and their figures
 
 | Case | Device, finger w x l, fingers | Pattern | Keys | Ports | Area (run A) |
