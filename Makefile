@@ -11,7 +11,7 @@ SOURCES := $(wildcard tcl/gossamer/*.tcl) tcl/build.tcl
 
 export PDK_ROOT
 
-.PHONY: all layouts check signoff test lef sizing netlist drift clean
+.PHONY: all layouts check signoff test lef sizing netlist drift stress clean
 .DELETE_ON_ERROR:
 
 all: check signoff
@@ -57,6 +57,11 @@ netlist:
 # the reference's temp and line benches at every corner with the resistor drift restored, beside the signed-off figures
 drift:
 	$(TCLSH) analysis/nanoref_drift.tcl
+
+# the stress study: each mirror and self-cascode case's bench with and without
+# the drawn fingers' sa and sb, at tt and -40, 27 and 125 C (build/stress)
+stress: layouts
+	$(TCLSH) analysis/stress.tcl
 
 clean:
 	rm -rf build

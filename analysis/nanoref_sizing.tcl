@@ -30,7 +30,17 @@ namespace eval sizing {
         pg_cap       {device sky130_fd_pr__cap_mim_m3_1 w 30 l 30 units 1}
         filter       {cf_units 12 cap_w 30 cap_l 30 tau_min 3.2e-3 tau_margin 1.30}
         startup_allowance 50e-9
+        stress_shift 0.25
     }
+
+    # stress_shift: the rise of the bias generator's current with the
+    # layout-dependent stress that sign-off cannot see, which the supply and
+    # tail-headroom budgets at 125 C carry. Design review case 10.5 found
+    # +24 % in a self-cascode sources' unit at 10 nA with its middle node
+    # held; the stress study (make stress, run S1) found -4 % for the
+    # scm_nmos pair and +41 to +72 % for scm_pmos at a fixed middle node. The
+    # reference's SCM is an NMOS pair of series gates that is not drawn yet,
+    # so the budgets carry the review's rise, rounded to 25 %.
 
     # the plan's budgets
     variable limits {
@@ -545,7 +555,7 @@ proc sizing::snap {value grid} {
 # ACM constants: inversion levels, gate voltages by eq. A.12, saturation
 # voltages by eq. A.6, and the bias generator's current from the VFCM's
 # Vx = phi_t ln(JK) (eq. 4.24) on the SCM's eq. 5.3.
-proc sizing::hand_point {data lengths celsius vdd} {
+proc sizing::hand_point {data lengths celsius vdd {stress 0}} {
     variable choices
     set phi [acm::phi_t $celsius]
     set core [core_point $data $lengths $celsius]
@@ -564,7 +574,7 @@ proc sizing::hand_point {data lengths celsius vdd} {
     set if2 [acm::scm_if2 [expr {log($jk)}] $m]
     set scm_acm [acm_at $data scm $celsius]
     set is_top [expr {[dict get $scm_acm is] / [dict get $scm top]}]
-    set reference [expr {$is_top * $if2 / [dict get $mirror n]}]
+    set reference [expr {$is_top * $if2 / [dict get $mirror n] * (1 + $stress)}]
     set tail [expr {[dict get $mirror output] * $reference}]
     set ns [expr {[dict get $scm_acm vt0] + [dict get $scm_acm n] * $phi * [acm::F [expr {$m * $if2}]]}]
     set bias_supply [expr {$reference * (1 + [dict get $mirror n] + [dict get $mirror j] + [dict get $mirror output])}]
@@ -1254,13 +1264,14 @@ proc sizing::main {} {
         }
 
         set cold [hand_point $data $lengths -40 [dict get $limits vdd_min]]
-        set hot [hand_point $data $lengths 125 [dict get $corner vdd]]
+        set hot [hand_point $data $lengths 125 [dict get $corner vdd] [dict get $choices stress_shift]]
         set simulated_hot [dict get $operating op 125]
         set allowance [dict get $choices startup_allowance]
         set supply [expr {max([dict get $hot supply], [dict get $simulated_hot idd] + $allowance) * 1e6}]
         set lines [list \
             [list supply_125c $supply [dict get $limits supply_ua] max uA \
-                [format "hand %.3f, sized core %.3f, each with %.0f nA for start-up" [expr {[dict get $hot supply] * 1e6}] \
+                [format "hand %.3f with the bias current %.0f %% up for stress, sized core %.3f, each with %.0f nA for start-up" \
+                    [expr {[dict get $hot supply] * 1e6}] [expr {[dict get $choices stress_shift] * 100}] \
                     [expr {([dict get $simulated_hot idd] + $allowance) * 1e6}] [expr {$allowance * 1e9}]]] \
             [list headroom_sources_1v4 [expr {[dict get $limits vdd_min] - [dict get $cold na] - [dict get $cold vdssat_unit]}] 0 min V \
                 [format "1.4 V, -40 C: NA %.3f + VDSsat %.3f (i_f %.1f, at most %.0f by this headroom)" [dict get $cold na] \
@@ -1272,8 +1283,9 @@ proc sizing::main {} {
             [list headroom_bias_1v4 [expr {[dict get $limits vdd_min] - [dict get $cold ns] - [dict get $cold vdssat_bias_unit]}] 0 min V \
                 [format "1.4 V, -40 C: SCM gate %.3f + VDSsat %.3f" [dict get $cold ns] [dict get $cold vdssat_bias_unit]]] \
             [list tail_headroom_125c [expr {[dict get $hot tail_node] - [dict get $hot vdssat_tail]}] [dict get $limits tail_margin] min V \
-                [format "TAIL %.3f (sized core %.3f) less VDSsat %.3f (i_f %.2f) of MNT at %.1f nA" [dict get $hot tail_node] \
-                    [dict get $simulated_hot tail] [dict get $hot vdssat_tail] [dict get $hot if_tail] [expr {[dict get $hot tail] * 1e9}]]] \
+                [format "TAIL %.3f (sized core %.3f, without stress) less VDSsat %.3f (i_f %.2f) of MNT at %.1f nA, the bias current %.0f %% up for stress" [dict get $hot tail_node] \
+                    [dict get $simulated_hot tail] [dict get $hot vdssat_tail] [dict get $hot if_tail] [expr {[dict get $hot tail] * 1e9}] \
+                    [expr {[dict get $choices stress_shift] * 100}]]] \
             [list load_vsg_125c [dict get $hot vsg] [dict get $limits vsg_load_min] min V \
                 [format "sources' unit at equal density, i_f %.1f" [dict get $hot if_unit]]]]
 

@@ -484,12 +484,18 @@ of 8.1 to 8.4 are our own.
        ``mirror_nmos_id``, ``mirror_pmos_cc`` and ``scm_sources`` on islands,
        clean in DRC and LVS, with the areas side by side in the primitives'
        datasheet. ``mirror_nmos_id`` keeps its shared row for comparison.
-       Still planned: the stress study, which annotates each finger's ``sa``
-       and ``sb`` and reports the ratio error with and without stress.
+       The stress study (``make stress``) annotates each finger's ``sa`` and
+       ``sb`` from the drawn cell and reports every mirror and self-cascode
+       case's ratio error with and without stress.
      - ``tests/mirror.test`` and ``tests/scm.test`` read the gap between
        neighbouring units' diffusions from each drawn cell (0.27 um on
        islands, a shared source column on a row) and the group's declared
-       diffusion kind. Not built yet: the stress study.
+       diffusion kind. The stress study (run S1 in the primitives'
+       datasheet) reads 0.284 % at 5 uA and 0.544 % at 20 nA for
+       ``mirror_nmos_id`` and 0 on islands; ``tests/stress.test`` holds both
+       against the review's figures, the two-row ``DABBAD DBAABD`` near zero,
+       and the reader against hand values, and lists ``mirror_nmos_id`` at
+       20 nA and ``mirror_nmos_min`` (-1.8 %) as misses.
    * - 10.2
      - ``pattern::parse`` tested centroids only for two or more rows, so a
        one-row ``DAAABBBD`` was drawn with the centroids of A and B 25.7 um
@@ -512,8 +518,10 @@ of 8.1 to 8.4 are our own.
      - The exact test holds for every pattern, so ``ABBA``, ``BBABB`` and
        ``ABCCBA`` are drawn and ``ABAB`` is refused. The stress that ``ABBA``
        carries on a shared row is what islands remove.
-     - The refusal tests of 10.2. Not built yet: the layout check and the
-       stress study.
+     - The refusal tests of 10.2, the layout check (every centroid on the
+       centre within one grid unit, ``tests/check.test``), and the stress
+       study, in which stress moves no ratio on islands by more than
+       0.023 % (``tests/stress.test``).
    * - 10.4
      - The stress bound was judged at room temperature only. In weak
        inversion the stress error grows as the temperature falls:
@@ -521,9 +529,10 @@ of 8.1 to 8.4 are our own.
        and 0.069 % at -40, 27 and 125 C, and ``DABBAD`` 0.69 % at -40 C,
        past the ratio rows' ±0.5 %.
      - moderate
-     - Planned. The stress study runs at -40, 27 and 125 C at each case's
-       own current.
-     - Not built yet: the stress study.
+     - The stress study runs at -40, 27 and 125 C at each case's own current.
+     - The stress study (run S1): ``mirror_nmos_id`` reads 0.329, 0.284 and
+       0.237 % at 5 uA and 0.685, 0.544 and 0.413 % at 20 nA at -40, 27 and
+       125 C; islands read 0 at every temperature.
    * - 10.5
      - A self-cascode unit's bottom and top cannot be stress-matched, because
        their lengths differ and the bottom fingers sit at the island's ends.
@@ -531,11 +540,17 @@ of 8.1 to 8.4 are our own.
        114.6 mV with stress, and with Vx held by the VFCM the current rises
        by about 24 %, which no ratio bench reads.
      - moderate
-     - Planned. The 0.1 % bound applies to ratios between letters of one
-       group, the stress study also runs the bias generator's current, and
+     - The 0.1 % bound applies to ratios between letters of one group, the
+       stress study also runs the self-cascode pairs' current, and
        the hand analysis carries the shift in the tail-current, tail-headroom
        and supply-current budgets.
-     - Not built yet: the stress study and the hand analysis.
+     - The stress study reports the middle node's shift (``scm_sources``
+       117.2 to 114.8 mV at 27 C) and the current at a held middle node
+       (``scm_nmos`` -4 %, ``scm_pmos`` +41 to +72 %). The hand analysis
+       carries a 25 % rise of the bias current in its supply and
+       tail-headroom budgets at 125 C; the tail headroom then misses by
+       3.0 mV by hand at fs (run H3), which ``signoff/pending`` lists under
+       ``analysis:hand_analysis``.
    * - 11.4
      - Tap strips eight rows apart violate LU.3, and strips move centroids.
        With 2.4/20 um units and the primitive's per-row buses (a pitch of 6.1

@@ -17,6 +17,7 @@ return {
         pg_cap {device sky130_fd_pr__cap_mim_m3_1 w 30 l 30 units 1}
         filter {cf_units 12 cap_w 30 cap_l 30 tau_min 3.2e-3 tau_margin 1.30}
         startup_allowance 50e-9
+        stress_shift 0.25
         lengths {r1 142.70 r2a 1662.08 r2b 1662.08 r3 469.33 rf 39092.00}
         hand_at_tt {branch_current 1.011e-07 tail_current 5.025e-08 vr 0.3500 supply 5.544e-07 tc_ppm 19.83 vr_cold 0.34888 vr_hot 0.34888}
     }

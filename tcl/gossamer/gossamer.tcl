@@ -4,7 +4,7 @@ namespace eval gossamer {
     variable home [file dirname [file normalize [info script]]]
 }
 
-foreach part {rules params pattern draw ring pnp_array mirror scm extnet extract check} {
+foreach part {rules params pattern draw ring pnp_array mirror scm extnet extract check stress} {
     source [file join $gossamer::home $part.tcl]
 }
 unset part

@@ -34,9 +34,10 @@ package is used.
     make         # draws every case into build/, runs the layout check and signoff on every configuration
     make check   # the layout check of every case: one line per matched group, non-zero on any failure
     make test    # the tcltest cases; ends with "N passed, N failed, N listed misses", non-zero on any failure
-    make sizing  # the reference's hand analysis: every budget at every corner, and its sizing dict
+    make sizing  # the reference's hand analysis: every budget at every corner, and its sizing dict (non-zero while a budget is open)
     make netlist # the reference's schematic and its benches' tables, typed from the sizing dict
     make drift   # the reference's temp and line benches with the resistor drift restored, beside the signed-off figures
+    make stress  # the stress study: each mirror and self-cascode case with and without the drawn fingers' sa and sb
     make lef     # copies the rebuilt LEF views over the committed ones
 
 A listed miss is a test case that is known to miss and is kept. `make test`
@@ -72,7 +73,8 @@ CI runs `.ci/run`, which installs the Debian packages, checks the tools, runs
   (`acm.tcl`) and the sizing script (`nanoref_sizing.tcl`), which reads the
   models at every corner, closes the budgets and writes the sizing dict
   `blocks/nanoref/sizing.tcl` (generated, committed with its script).
-  `make test` runs it. `nanoref_drift.tcl` is the drift study.
+  `make test` runs it. `nanoref_drift.tcl` is the drift study, and
+  `stress.tcl` the stress study of the primitive cases.
 - `blocks/nanoref/` the reference's sizing dict and its schematic
   `nanoref.spice`, written by `netlist.tcl` (both generated and committed).
 - `benches/` SPICE benches: `benches/prims/` for the primitives and

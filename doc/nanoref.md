@@ -327,15 +327,23 @@ Figures are from run H2, `tclsh analysis/nanoref_sizing.tcl` on this
 machine at the commit that added the benches, which solves the sized core
 at reltol 1e-6. Its tightest margins equal those of run H1 at the commit
 that added the script, except for the line figures at some corners, which
-fell (tt from 0.125 to 0.077 %/V), and PSRR (+51.2 dB in both).
+fell (tt from 0.125 to 0.077 %/V), and PSRR (+51.2 dB in both). Run H3, at
+the commit that added the stress study, carries a 25 % rise of the bias
+generator's current for the layout-dependent stress that sign-off cannot
+see (design review case 10.5) in `supply_125c` and `tail_headroom_125c`;
+its other margins equal run H2's. With it the tail headroom misses by hand
+at fs (the sized core, without stress, has TAIL 34 mV above the hand
+value), so the script names that budget and exits non-zero,
+`tests/nanoref_sizing.test` lists it as a miss, and `signoff/pending` holds
+it under `analysis:hand_analysis`.
 
 | Budget | Condition | Tightest margin | Corner |
 |--------|-----------|-----------------|--------|
-| `supply_125c` | 3 branches, tail, bias generator and 50 nA for start-up at 125 C, at most 1 uA (the larger of hand and sized core) | +0.31 uA | ff |
+| `supply_125c` | 3 branches, tail, bias generator and 50 nA for start-up at 125 C, at most 1 uA (the larger of hand and sized core; the hand's bias current 25 % up for stress, run H3) | +0.24 uA | ff |
 | `headroom_sources_1v4` | 1.4 V, -40 C: NA + VDSsat of a source | +0.51 V | ff |
 | `headroom_pg_1v4` | 1.4 V, -40 C: PG above TAIL + VDSsat of MN2 | +0.113 V | sf, the slowest lvt PMOS corner by the models |
 | `headroom_bias_1v4` | 1.4 V, -40 C: SCM gate + VDSsat of MB3 | +0.48 V | fs |
-| `tail_headroom_125c` | TAIL at least VDSsat of MNT + 50 mV at 125 C | +6 mV by hand (the sized core's TAIL is 26 mV higher) | fs |
+| `tail_headroom_125c` | TAIL at least VDSsat of MNT + 50 mV at 125 C | +6 mV by hand (the sized core's TAIL is 26 mV higher); -3.0 mV, open, with the bias current 25 % up for stress (run H3) | fs |
 | `load_vsg_125c` | VSG of MP1 at least 0.3 V at 125 C | +14 mV | fs |
 | `line` | sized core from 1.4 to 1.95 V, at most 0.5 %/V | +0.34 %/V | sf_cold |
 | `psrr_1k` | VREF's supply gain at 1 kHz, at most -40 dB | +51 dB | ff_hot |

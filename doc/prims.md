@@ -21,6 +21,8 @@ LEF views), and its run A repeats their earlier rows and areas:
   pairs without samples), read from the printed lines.
 - run C: `signoff sim signoff/prims.toml BENCH --corner tt --schematic
   --samples 300` for each bench.
+- run S1: `make stress`, the stress study, read from `build/stress/stress.md`
+  (see Layout-dependent stress).
 - run D: `make test`, whose `tests/pnp_slope.test` prints the 1:7 slope,
   the hand sigmas next to the simulated ones, and the slopes of the model
   card copies. `tests/mirror_match.test` prints the mirrors' hand and
@@ -385,6 +387,81 @@ fixed samples at 1.94 and 1.96 % sit under the limit by chance.
 row's limit, and the 1:4 case's 2.128 % against 2.0 % is a listed miss of
 `make test` (run D). The case and its row stay as they are. More gate area in
 A and B would give it margin.
+
+### Layout-dependent stress
+
+Magic's extraction writes no `sa` or `sb`, the distances from a gate to the
+two ends of its diffusion, so sign-off's figures see none of the stress that
+the kit's models (BSIM4's length-of-diffusion terms) give them. `make
+stress` (`analysis/stress.tcl`) reads every finger's `sa` and `sb` from the
+drawn cell (`gossamer::finger_stress`: the gate's distance to the ends of
+the run of diffusion pieces that joins it, across neighbouring units on a
+shared row), writes a copy of the case's schematic with them
+(`gossamer::stress_schematic`, which matches fingers by letter and gate
+length, exact because they are in parallel), and runs the case's bench on
+the plain and the annotated schematic through `signoff sim` at tt and -40,
+27 and 125 C. Each run loads the models once and runs one thread, and the
+study writes only under `build/stress`. Cases without a bench of their own
+take a generic bench of the study: every gate net on one node set for 1 uA
+per unit of A, every drain held 0.9 V from its rail, and each letter's
+current per unit against A's. In it a diode letter's drain sits at the gate
+voltage, so its plain figure carries that drain voltage; what stress does is
+the change from plain to annotated. `mirror_gate_common` has a single letter
+and no ratio.
+
+Run S1 is `make stress` at the commit that added the study (figures in %,
+or mV for `vm_mv` and nA for `id_fixed_na`; plain / with stress). The plain
+ratio errors of the cases' own benches are all under 1e-6 %:
+
+| Case | Diffusion | Figure | -40 C | 27 C | 125 C |
+|------|-----------|--------|-------|------|-------|
+| `mirror_nmos_id` (`DABBAD`, 5 uA) | shared | ratio_err_pct | 0 / 0.329 | 0 / 0.284 | 0 / 0.237 |
+| `mirror_nmos_id` at 20 nA | shared | ratio_err_pct | 0 / 0.685 | 0 / 0.544 | 0 / 0.413 |
+| `mirror_nmos_island` (5 uA and 20 nA) | islands | ratio_err_pct | 0 / 0 | 0 / 0 | 0 / 0 |
+| `mirror_pmos_cc` (`DABBAD DBAABD`) | shared | ratio_err_pct | 0 / 0 | 0 / 0 | 0 / 0 |
+| `mirror_pmos_island` | islands | ratio_err_pct | 0 / 0 | 0 / 0 | 0 / 0 |
+| `mirror_1to4` (`DBBABBD DBBABBD`) | shared | ratio_err_pct | 0 / -0.307 | 0 / -0.268 | 0 / -0.226 |
+| `mirror_two_gates` | shared | ratio_err_pct | 0 / 0.396 | 0 / 0.338 | 0 / 0.293 |
+| `mirror_two_gates` | shared | source_err_pct | 0 / -0.395 | 0 / -0.337 | 0 / -0.292 |
+| `scm_sources` | shared | ab_err_pct | 0 / -0.014 | 0 / -0.012 | 0 / -0.010 |
+| `scm_sources` | shared | ac_err_pct, load_err_pct | 0 / 0 | 0 / 0 | 0 / 0 |
+| `scm_sources` | shared | vm_mv (A's middle node below VDD) | 109.1 / 106.7 | 117.2 / 114.8 | 124.7 / 122.4 |
+| `scm_sources_island` | islands | every ratio | 0 / 0 | 0 / 0 | 0 / 0 |
+| `scm_sources_island` | islands | vm_mv | 109.1 / 106.4 | 117.2 / 114.6 | 124.7 / 122.2 |
+| `mirror_dummy_rows`, `mirror_pair_hvt_min`, `mirror_gate_group`, `clamp_four_rows` (generic) | shared | every ratio | 0 / 0 | 0 / 0 | 0 / 0 |
+| `mirror_nmos_min` (generic, `DABBAD` of 0.42/0.15 um) | shared | b_err_pct | 18.68 / 16.85 | 23.26 / 21.45 | 28.46 / 26.70 |
+| `scm_pfet_five_rows` (generic) | islands | c_err_pct | 0.138 / 0.161 | 0.074 / 0.080 | 0.017 / 0.014 |
+| `scm_lvt_ptap2` (generic) | islands | c_err_pct | -2.763 / -2.754 | -2.524 / -2.516 | -2.297 / -2.292 |
+| `scm_nmos` | one row | vm_mv at 1 uA | 89.04 / 90.11 | 109.9 / 111.1 | 142.5 / 143.7 |
+| `scm_nmos` | one row | id_fixed_na at the plain middle node | 1000 / 958.2 | 1000 / 962.4 | 1000 / 964.7 |
+| `scm_pmos` | one row | vm_mv at 200 nA | 102.5 / 97.64 | 125.2 / 120.3 | 146.7 / 141.9 |
+| `scm_pmos` | one row | id_fixed_na at the plain middle node | 200.1 / 344.7 | 199.9 / 337.2 | 200.1 / 281.7 |
+
+Two expectations that do not come from the study hold (`tests/stress.test`,
+run D): the two-row `DABBAD DBAABD` reads under 0.01 % at every
+temperature, and the one-row `DABBAD` of 2/4 um nfet_01v8 units on shared
+diffusion reads 0.284 % at 5 uA and 0.544 % at 20 nA, against design review
+case 10.1's 0.28 % and 0.54 %. On islands stress moves no ratio by more than
+0.1 % at any temperature (by at most 0.023 %, `scm_pfet_five_rows` at -40 C). The one-row
+case's stress error grows as the temperature falls, as case 10.4 says.
+
+Signoff cannot see these errors, so the cases whose ratio stress moves past
+0.5 % are listed misses of `make test`: `mirror_nmos_id` at 20 nA (not its
+row's 5 uA; +0.685 % at -40 C and +0.544 % at 27 C) and `mirror_nmos_min`
+(no ratio row; -1.8 % at every temperature, minimum-length units in one
+shared row). The cases and their rows stay as they are; at their rows' own
+currents every case with a ratio row stays within its limits with stress.
+
+A self-cascode unit's bottom and top cannot be stress-matched, since their
+lengths differ (case 10.5). Without stress and with it, the middle node of
+the `scm_sources` units at 10 nA each moves by -2.4 mV (117.2 to 114.8 mV at
+27 C), and at a middle node held at its plain value (the VFCM holds Vx in
+the reference's bias generator) the pair's current moves by -4 % for
+`scm_nmos` and +41 to +72 % for `scm_pmos`, whose top device is much shorter
+than its bottom. The review found +24 % for a `scm_sources` unit. The
+reference's bias generator is an NMOS pair of series gates that is not
+drawn yet; its hand analysis carries a 25 % rise of the bias current in its
+supply and tail-headroom budgets at 125 C (`doc/nanoref.md`, Budgets).
 
 ### Hand sigma of the ratio error
 
