@@ -11,7 +11,7 @@ SOURCES := $(wildcard tcl/gossamer/*.tcl) tcl/build.tcl
 
 export PDK_ROOT
 
-.PHONY: all layouts check signoff test lef sizing netlist drift stress clean
+.PHONY: all layouts check signoff test lef sizing netlist drift stress schematic mc clean
 .DELETE_ON_ERROR:
 
 all: check signoff
@@ -62,6 +62,15 @@ drift:
 # the drawn fingers' sa and sb, at tt and -40, 27 and 125 C (build/stress)
 stress: layouts
 	$(TCLSH) analysis/stress.tcl
+
+# the reference's schematic at every corner, held to its rows with our own check
+schematic:
+	$(TCLSH) analysis/nanoref_schematic.tcl
+
+# more mismatch samples of the reference's op bench (build/mc: statistics and histogram)
+N ?= 400
+mc:
+	$(TCLSH) analysis/nanoref_mc.tcl $(N)
 
 clean:
 	rm -rf build

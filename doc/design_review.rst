@@ -90,8 +90,12 @@ of 8.1 to 8.4 are our own.
        on a netlist with no or a garbled kit resistor, on a garbled spectrum,
        and when its integral or its devices' totals differ from ngspice's
        total by more than 2 % (``tests/nanoref_noise.test``, run N1). The
-       schematic half is not built yet and comes with ``make schematic`` and
-       its tests.
+       schematic half is covered by ``make schematic``, which ``.ci/run``
+       runs after ``make``: every bench at every corner into a folder of its
+       own, each row held at its worst corner, the mismatch row from its
+       samples' logs, and a non-zero exit for a missed row or one neither
+       measured nor listed in ``signoff/pending`` (run SC1 in
+       ``doc/nanoref.md``; its pieces in ``tests/nanoref_check.test``).
    * - O5
      - Start-up figures were measured against the end value of the same run,
        so a core that never started ended at 0 V with 0 % error. An ``.op``
@@ -183,8 +187,11 @@ of 8.1 to 8.4 are our own.
        N1 in ``doc/nanoref.md``). Noise reads 96.1 to 175.5 uVrms, past the
        limit at eight corners, so that leg fails. PSRR reads -69.6 dB at
        worst (ff_hot), so that leg passes and is the listed miss
-       ``twins-cf-psrr``. Not built yet: the layout fault in
-       ``signoff/nanoref.toml``, which needs the block layout.
+       ``twins-cf-psrr``. ``make schematic`` holds the healthy schematic's
+       noise and psrr rows at every corner in CI (86.9 uVrms and -91.7 dB
+       at worst, run SC1), so the legs' healthy side stays gated once
+       signoff judges only extracted netlists. Not built yet: the layout
+       fault in ``signoff/nanoref.toml``, which needs the block layout.
    * - B1
      - The drain voltages that followed the supply in the first clamp also
        broke PSRR and TC. Core PSRR at 1 kHz was about -18 dB, and the

@@ -38,6 +38,8 @@ package is used.
     make netlist # the reference's schematic and its benches' tables, typed from the sizing dict
     make drift   # the reference's temp and line benches with the resistor drift restored, beside the signed-off figures
     make stress  # the stress study: each mirror and self-cascode case with and without the drawn fingers' sa and sb
+    make schematic  # the reference's schematic at every corner, held to its rows (signoff judges only extracted netlists once a layout exists)
+    make mc N=400   # more mismatch samples of the reference's op bench: statistics and a histogram in build/mc
     make lef     # copies the rebuilt LEF views over the committed ones
 
 A listed miss is a test case that is known to miss and is kept. `make test`
@@ -59,7 +61,7 @@ with them, and a closed guard ring with every contact row its kind promises.
 `make` ends, for each configuration, with the last line of its `signoff run`
 and fails unless that run exited 0 with `SIGNOFF PASS` or `SIGNOFF OPEN`.
 CI runs `.ci/run`, which installs the Debian packages, checks the tools, runs
-`make test` and `make`, and prints `signoff/pending`.
+`make test`, `make` and `make schematic`, and prints `signoff/pending`.
 
 ## Layout
 

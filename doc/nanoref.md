@@ -226,6 +226,64 @@ fault. The psrr leg passes at every corner (-69.6 dB at worst, ff_hot): RF
 with its own capacitance and the load still filters VR's -62 dB supply gain.
 It is a listed miss, `twins-cf-psrr`, as review findings L5 and B4 expect.
 
+## The schematic check and more Monte Carlo
+
+Once a layout exists, signoff judges only the extracted netlists, so `make
+schematic` (`analysis/nanoref_schematic.tcl`, run by `.ci/run`) holds the
+schematic to the specification itself. It runs every bench of
+`signoff/nanoref.toml` with `signoff sim --schematic` at every corner, each
+into a folder of its own under `build/schematic` (every `signoff sim`
+rewrites its `spec/values.csv`), reads each corner's printed figures, and
+holds each row of `signoff/nanoref.limits.toml` at its worst corner. The
+mismatch row takes its 40 samples at tt from each sample's log, and a voided
+sample leaves the row not measured. A row whose bench is not written is open
+only when `signoff/pending` lists it as `nanoref:spec:ROW`; stretch rows are
+printed and gate nothing; the area row is a figure of the layout. The script
+exits non-zero when a binding row is missed, or not measured and not listed.
+`tests/nanoref_check.test` holds its pieces to made-up figures: a figure at
+and just past a max and a min limit, the worst corner with unequal figures
+in either order, a missing figure, a garbled line, a run that printed
+nothing, voided samples, and the statistic by hand. It also checks one run
+of `op` with 40 samples: the samples' sigma/mean from their logs equals
+signoff's own mismatch figure of that run, and the printed `vref_v` equals
+the one in the run's ngspice log.
+
+Run SC1 is `make schematic` at the commit that added it:
+
+| Row | Schematic, worst | Corner | Verdict |
+|-----|------------------|--------|---------|
+| `vref` | 0.35039 V | tt | met |
+| `idd` | 0.57645 uA | ff_hot | met |
+| `tc` | 22.572 ppm/C | ss_cold | met |
+| `line` | 0.14178 %/V | sf_cold | met |
+| `psrr` | -91.723 dB | ff_hot | met |
+| `noise` | 86.948 uVrms | sf_cold | met |
+| `mismatch` | 0.7228 % sigma/mean, 40 samples | tt | met |
+| `settled_fast`, `settled_slow` | not measured: the start-up bench is not written | | open, listed |
+| `vmin` (stretch) | 1.3 V | sf_cold | missed |
+| `startup_fast`, `startup_slow`, `area` (stretch) | not measured | | |
+
+`make mc N=400` (`analysis/nanoref_mc.tcl`) runs `op` at tt on the schematic
+with N mismatch samples. signoff draws sample k from seed k, so the first 40
+are the mismatch row's. It writes the statistics to `build/mc/stats.txt`
+and a histogram of VREF to `build/mc/histogram.png`, reports any sample
+that the state check voids with its R1 drop against the 0.5 to 1.5 window,
+and exits non-zero if one is voided. The interval of sigma/mean is the
+large-sample one, sigma (1 +- 1.96 / sqrt(2 (n - 1))) over the mean.
+
+Run MC1 is `make mc N=400` at the commit that added it. No sample was
+voided.
+
+| Samples | Mean VREF | Sigma | Sigma/mean | 95 % interval |
+|---------|-----------|-------|------------|---------------|
+| all 400 | 0.35047 V | 2.421 mV | 0.691 % | 0.643 to 0.739 % |
+| the first 40 | 0.35033 V | 2.532 mV | 0.723 % | 0.562 to 0.883 % |
+
+The first 40 read 0.7228 %, the mismatch row's figure in runs D1 and P1
+(signoff's 40 samples), and signoff's own figure for the 400 samples of the
+same run is 0.6908 %, as the script computes it. Both lie well under the
+row's 1.5 % and under the analysis's 0.80 %.
+
 ## Drift study
 
 `make drift` (`analysis/nanoref_drift.tcl`) reruns `temp` and `line` at
