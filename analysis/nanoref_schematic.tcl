@@ -90,8 +90,12 @@ proc check::sample_values {out bench corner figure count} {
     return [list $values $voided]
 }
 
+# Runs signoff sim; returns {ran output}. signoff exits 1 when a row misses,
+# which is a run like any other; another status is a failed run. Tcl's own
+# note of the child's exit is left out of the output.
 proc check::run {args} {
     set status [catch {exec signoff sim {*}$args 2>@1} output options]
+    regsub {\nchild process exited abnormally$} $output "" output
     if {$status} {
         set code [dict get $options -errorcode]
         if {[lindex $code 0] ne "CHILDSTATUS" || [lindex $code 2] != 1} {
