@@ -14,3 +14,9 @@ if drop_ratio lt 0.5 or drop_ratio gt 1.5 or q1_ratio lt 0.5 or tail_ratio lt 0.
   echo "Error: nanoref state check at $&celsius C: R1 drop $&drop V is $&drop_ratio of expected, Q1 $&q1 A is $&q1_ratio, tail $&tail_ratio of expected"
   quit 1
 end
+* The start-up branch's current into PG (su_pg_now, read through the copy of
+* its pull-down in probes.inc) may be at most 0.05 nA.
+if su_pg_now gt 0.05e-9
+  echo "Error: nanoref state check at $&celsius C: the start-up branch draws $&su_pg_now A from PG, more than 0.05 nA"
+  quit 1
+end

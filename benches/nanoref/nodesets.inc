@@ -5,4 +5,13 @@ foreach net na nb e2 vr vref pg d1 tail ns x ng d8 nt
   alterparam ns_{$net} = $&value
 end
 alterparam ns_rail = $rail
+* the start-up branch released: sg, sp and sy near ground, the inverter's
+* output sb and the hysteresis node sh at the rail, sk at d8
+alterparam ns_sg = 0
+alterparam ns_sp = 0
+alterparam ns_sy = 0
+alterparam ns_sb = $rail
+alterparam ns_sh = $rail
+let value = {$src}_d8[$idx]
+alterparam ns_sk = $&value
 reset

@@ -13,7 +13,8 @@ Ikick xdut.pg 0 pwl(0 0 20u 0 20.1u 0.2n 40u 0.2n 40.1u 0)
 let vref_v = v(vref)
 let idd_ua = -i(vdd) * 1e6
 let r1_drop_ratio = drop_ratio
-print vref_v idd_ua r1_drop_ratio
+let startup_pg_pa = su_pg_now * 1e12
+print vref_v idd_ua r1_drop_ratio startup_pg_pa
 
 * 0.2 nA drawn from PG for 20 us, which must move PG, and VR must come back
 * within 1 % by 1 ms

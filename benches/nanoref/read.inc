@@ -5,3 +5,4 @@ let nb_now = v(xdut.nb)
 let e2_now = v(xdut.e2)
 let vr_now = v(xdut.vr)
 let tail_now = v(xdut.tail)
+let su_pg_now = abs(i(vsu_i))

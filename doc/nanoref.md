@@ -34,20 +34,42 @@ and the benches' tables after the sizing dict changes.
 | `nt` | the tail mirror's gate (MB7, MNT) |
 | `sg` | the start-up branch's hold node, the gate of the pull-down MS1 |
 
-The start-up branch is a first version. The hold node `sg` comes up with
-the supply through a 10 x 10 um MIM capacitor to VDD, and while it is high
-MS3 pulls the bias mirror's gate `d8` down and MS1 pulls PG down. MS1 sits
-over MS2, a quarter-size mirror of the tail, so PG is pulled only once the
-bias generator runs, and only by about a quarter of the tail current. MS8
-over MS9 pull `sg` to ground when both a PNP branch current (the fraction
-MS6 on PG into the diode MS7) and the bias current (MS9 on `nt`) flow.
-MS4 on PG and MS5 on `d8` pull it up again if either current stops, and the
-inverter MS10, MS11 adds MS12 and MS13 to the pull-up while `sg` is high,
-which gives the stage its hysteresis. The switches MS1, MS3 and MS12 are
-standard-threshold devices. Released, `sg` sits at 12 to 19 mV, and the
-branch adds 13 to 20 nA to the supply current (the schematic's `idd` against
-the sized core's). Its proof over ramps, corners and mismatch belongs to the
-start-up bench, which is not written yet.
+The start-up branch senses the drop across R1 and the bias current. Its
+hold node `sg` is high while the branch is on: MS1 then pulls PG down through
+MS2, a mirror of twice the clamp's tail, so PG is pulled only once the bias
+generator runs, and MS3 lifts the bias mirror's gate `d8` through RS, a
+10,000 um res_xhigh_po strip that limits the kick (with 1,400 um the core
+overshot into a state at 1.4 V, sf and ss at -40 C, where the comparator has
+no headroom and the branch stayed on). The comparator's tail MS4 is a source
+unit on `d8`, so it carries current only while the bias generator runs; its
+1:2 lvt PMOS pair (MS5 on E2, MS6 on NB) gives MS5 more than half of it only
+when the drop exceeds n phi_t ln 2, and the lvt NMOS mirror MS7, MS8 passes
+MS5's share to `sg` through MS9, a standard-threshold NMOS on the tail
+mirror's gate `nt`. Against it pull two slivers MS10 (1.2/20 um lvt PMOS,
+twelve in series, on `d8`), the sliver MS14 through the switch MS13 while the
+branch is on (the hysteresis, driven by the inverter MS11, MS12), and MS15,
+an lvt PMOS held at VSG = 0 whose leakage, with CS, keeps `sg` up while
+nothing runs. The PG pull-down MS1 and the kick MS3 are standard-threshold
+NMOS. The state check reads the branch's current into PG through a copy of
+MS1 in the benches (`probes.inc`) whose terminals follow `pg`, `sg` and `sp`;
+that copy draws its own mismatch sample, which moved the 40-sample
+`mismatch` figure from 0.69 % to 0.88 % (both runs of this change, same
+seeds). The branch does not yet turn on again when the bias current alone is
+lost: with the bias dead nothing but leakage pulls `sg` up (case 8.4, open).
+
+The start-up bench (`benches/nanoref/startup.sp`, run S1: `signoff sim
+signoff/nanoref.toml startup --schematic`) finds the running state at 1.8 V
+and at 1.4 V, then ramps the supply from 0 V over 1 us and over 10 ms to each.
+Each run lasts the ramp, a 4 ms allowance for the core's own start-up (the
+core's VR is within 1 % by then in every run, 2.5 ms at worst, sf_cold, 1 us
+to 1.4 V) and six of the corner's filter time constants, which the bench takes
+from an `.ac` of a copy of RF, CF and the 1 pF load with the res_xhigh_po
+drift restored (4.47 ms at ff_hot to 9.65 ms at ss_cold). Every run at every
+corner starts: the worst settling error is 0.068 % after the 1 us ramps and
+0.178 % after the 10 ms ramps (both sf_hot), and VREF is within 1 % 22.1 ms
+after the 1 us ramp (sf_cold) and 30.5 ms after the 10 ms ramp (ss_hot),
+against the stretch rows' 1 ms. The runs over mismatch samples are not built
+yet.
 
 ## DC benches and the state check
 
