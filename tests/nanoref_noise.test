@@ -266,7 +266,18 @@ test twins-nanoref-2 {at tt each twin's resistance is its resistor's value in th
     set off {}
     foreach resistor [dict get $result resistors] k [dict keys [dict get $result twins]] {
         set key [string range [lindex [split [dict get $resistor path] .] end] 1 end]
-        set ratio [expr {[dict get $result twins $k] / [dict get $ohms $key]}]
+        if {$key eq "rs"} {
+            # the start-up branch's kick resistor is netlist.tcl's, not the
+            # sizing's: the same strip as RF, so RF's value scaled by the
+            # ratio of the body lengths in the schematic
+            set text [read_text blocks/nanoref/nanoref.spice]
+            regexp -line {^XRS \S+ \S+ \S+ \S+ l=(\S+)$} $text -> rs_length
+            regexp -line {^XRF \S+ \S+ \S+ \S+ l=(\S+)$} $text -> rf_length
+            set expected [expr {[dict get $ohms rf] * ($rs_length - 0.0592) / ($rf_length - 0.0592)}]
+        } else {
+            set expected [dict get $ohms $key]
+        }
+        set ratio [expr {[dict get $result twins $k] / $expected}]
         if {abs($ratio - 1) > 0.005} {
             lappend off "$key $ratio"
         }
