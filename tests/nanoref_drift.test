@@ -92,7 +92,7 @@ test drift-netlist-1 {every resistor of the schematic is rewritten and nothing e
         }
     }
     list [llength $before] [llength $after] $changed
-} -match glob -result {* * {XR1 XR2A XR2B XR3 XRF}}
+} -match glob -result {* * {XR1 XR2A XR2B XR3 XRF XRS}}
 
 test drift-netlist-2 {a netlist with no resistor is refused} -body {
     drift::rewrite_netlist ".subckt pair a b\nX1 a b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends pair"
