@@ -11,7 +11,7 @@ SOURCES := $(wildcard tcl/gossamer/*.tcl) tcl/build.tcl
 
 export PDK_ROOT
 
-.PHONY: all layouts check signoff test lef sizing netlist drift stress schematic mc clean
+.PHONY: all layouts check signoff test lef sizing netlist drift stress schematic mc startup_mc clean
 .DELETE_ON_ERROR:
 
 all: check signoff
@@ -71,6 +71,12 @@ schematic:
 N ?= 400
 mc:
 	$(TCLSH) analysis/nanoref_mc.tcl $(N)
+
+# start-up over more mismatch samples at sf, -40 C than the row's 30
+# (signoff sim of startup_mc on the schematic; figures per sample in its runs)
+SAMPLES ?= 100
+startup_mc:
+	signoff sim signoff/nanoref.toml startup_mc --schematic --corner sf_cold --samples $(SAMPLES)
 
 clean:
 	rm -rf build

@@ -106,15 +106,14 @@ of 8.1 to 8.4 are our own.
        sizing dict. Every DC deck checks the drop across R1 and the Q1 current
        and stops with an error when either is wrong, and times are clamped at
        zero.
-     - Partly covered. Every DC deck (``op``, ``temp``, ``line``) starts
-       from the sizing's nodesets for its corner and temperature and checks
-       the R1 drop, Q1's current and the tail's current at every point. A
-       planted copy without the start-up branch, started from nodesets at the
-       false state, is stopped by the check at tt and ss_cold
-       (``schematic-planted-2`` in ``tests/nanoref_schematic.test``). At the
-       other corners the same nodesets led ``.op`` to the running state,
-       which the check passed. Not built yet: the ``settled_fast`` and
-       ``settled_slow`` rows of the start-up bench.
+     - Covered on the schematic. The ``startup`` bench (run S2) takes its
+       reference from a running-state ``.op`` at each final supply with the state
+       check, clamps times at zero, and meets ``settled_fast`` and
+       ``settled_slow`` at every corner. A planted copy without the start-up
+       branch ends the 1 us ramp with VREF far off and misses ``settled_fast``
+       (``startup-planted-1`` in ``tests/nanoref_startup.test``), and the same copy
+       started from the false state is stopped by the DC check
+       (``schematic-planted-2``).
    * - L1
      - Headroom and line failed at the slow PMOS corner. In these models the
        lvt PMOS is slowest at sf, not ss (VSG of MP4 0.82 V against 0.77 V),
@@ -143,12 +142,10 @@ of 8.1 to 8.4 are our own.
      - The start-up branch senses the drop across R1 or the current of a PNP
        branch, the line bench sweeps downward from 1.95 V, and every DC deck
        checks the state.
-     - Partly covered. The ``line`` bench runs from 1.95 V down, each point
-       down to 1.4 V from the running state's nodesets and below that from
-       the point above, and every DC deck checks the state. The first
-       start-up branch in the schematic senses a PNP branch current (a
-       fraction of the sources on PG) and the bias current, not NA. Not built
-       yet: the ``startup`` bench at all nine corners.
+     - Covered on the schematic. The branch senses R1's drop with an lvt PMOS
+       pair on E2 and NB, not NA; the ``line`` bench runs down from 1.95 V from
+       the point above, with the state check down to 1.4 V; the ``startup`` bench
+       starts every corner on both ramps to 1.8 V and 1.4 V (run S2).
    * - L3
      - The start-up rows could not catch a core that never starts, for the
        reason given under O5. On the 10 ms ramp VREF has already settled when
@@ -156,8 +153,9 @@ of 8.1 to 8.4 are our own.
        which signoff refuses.
      - serious
      - As for O5, with the time clamped at zero.
-     - Not built yet: the same start-up rows and test deck as for O5, from the
-       nanoref psrr, noise and startup benches.
+     - Covered on the schematic: ``t_fast_ms`` and ``t_slow_ms`` count from 90 %
+       of the final supply, clamped at zero (``startup-settle-4``), against a
+       running-state reference (run S2: 22.9 and 31.3 ms at worst).
    * - L4
      - The fault ``pnp_unit_open`` may not fail ``spec:tc``. One open Q2 unit
        shifts the slope by about 11.5 uV/K, roughly 100 ppm/C, and a centred
@@ -340,10 +338,16 @@ of 8.1 to 8.4 are our own.
        sample of ``op`` starts in the running state from its ``.nodeset``, so
        such a sample passes every row.
      - serious
-     - Planned. Both supply ramps are run with mismatch samples, at least at
+     - Both supply ramps are run with mismatch samples, at least at
        sf, -40 C, each sample ends with the running-state check, and the bench
        fails if any sample is not running.
-     - Not built yet: the nanoref psrr, noise and startup benches.
+     - Covered on the schematic. ``benches/nanoref/startup_mc.sp`` runs both
+       ramps to both supplies over 30 mismatch samples at sf_cold, each against
+       its own running state, judging VR's minimum and maximum over the last fifth
+       and the state check at the end; the row ``startup_mismatch`` allows no run
+       that is not running, and all 30 samples pass (run S2). Before the branch's
+       over-current release (MS16 to MS19), 5 of 12 samples latched at 1.4 V in
+       scratch runs. ``make startup_mc SAMPLES=N`` runs more.
    * - 8.2
      - Start-up is never tried at 1.4 V, the bottom of the specified supply
        range of 1.4 to 1.95 V. Both ramps end at 1.8 V and the line sweep
@@ -353,10 +357,12 @@ of 8.1 to 8.4 are our own.
        start when the supply crosses 1.62 V, which a ramp to 1.4 V never
        does.
      - serious
-     - Planned. Both ramps are also run to a final supply of 1.4 V at every
+     - Both ramps are also run to a final supply of 1.4 V at every
        corner with the same settling limit, and times start at 90 % of the
        final supply.
-     - Not built yet: the nanoref psrr, noise and startup benches.
+     - Covered on the schematic: both ramps run to 1.4 V as well as 1.8 V at
+       every corner and in the mismatch deck, and times count from 90 % of the
+       final supply (run S2).
    * - 8.3
      - No primitive can draw the self-cascode current sources (MPA, MPB, MPC,
        MP1 and MP2) as one common-centroid group. ``scm`` draws a single pair
@@ -394,12 +400,14 @@ of 8.1 to 8.4 are our own.
      - Planned. The start-up branch stays on until both the bias generator's
        current and the PNP current flow, and it restarts if either is lost.
        The clamp's tail current is added to the state check.
-     - Partly covered. Every DC deck's state check reads the tail's current
-       from MN1's gate and source, and a planted copy with the tail device off
-       is stopped by that term alone at sf_hot (``schematic-planted-4``). The
-       first start-up branch pulls its hold node down only when both a PNP
-       branch current and the bias current flow. Not built yet: a run that
-       shows the branch turning on again, and the start-up benches.
+     - Partly covered. The comparator's tail comes from the bias mirror, and
+       MS9 on ``nt`` passes its output only while the bias current flows; the
+       state check reads the tail's current (``schematic-planted-4``). A planted
+       copy with MS9 and MS19 always on still starts in 5 mismatch samples and at
+       fs_hot, so it is the listed miss ``startup-planted-2``. Not built: a run
+       that shows the branch turning on again when the bias current alone is
+       lost; with the bias dead only MS15's leakage and CS pull the hold node
+       up.
    * - 9.1
      - The kit's resistors are noiseless in ``.noise``, because their
        resistance depends on the voltage across them. One 16 MOhm strip into
@@ -427,21 +435,11 @@ of 8.1 to 8.4 are our own.
        with the drift restored, RF CF is at least 3.2 ms at the fast, hot
        corner with the drift, and the analysis takes VEB's slope along the
        branch current's real temperature dependence.
-     - Analysis side covered: the sizing script prints the TC with the drift
-       restored (36.8 ppm/C at tt against 19.8), the shift of VEB1's slope
-       (+39.5 uV/K), and the ``filter_tau_drift`` line at every corner (at
-       least 4.2 ms), and writes nodesets and state-check values for every
-       corner and bench temperature (``tests/nanoref_sizing.test``). The
-       drift study ``make drift`` reruns ``temp`` and ``line`` at every corner
-       with the drift restored (run DS1): TC 17.7 to 23.8 ppm/C and line at
-       most 0.103 %/V, so every binding row holds. The hand analysis predicts
-       36.8 ppm/C at tt with the drift against the study's 21.0 ppm/C,
-       because it holds dVBE fixed while the R1 drop falls as the PNP current
-       rises. Noise side: an ``.ac`` of the schematic's RF and CF with the
-       drift restored at ff, 125 C gives RF CF of 4.47 ms against 4.16 ms by
-       hand (``sizing-filter-1``, run N1), over the 3.2 ms floor, and the
-       ``noise`` row holds at ff_hot on the schematic (55.1 uVrms, run P1).
-       Not built yet: the start-up rows with the drift.
+     - Covered on the schematic for start-up: each ``startup`` run lasts six of
+       its corner's filter time constants, taken from an ``.ac`` of a copy of RF,
+       CF and the load with the drift restored (4.47 to 9.65 ms, run S2), and
+       settles to 0.205 % at worst. The drift study (``make drift``) reruns
+       ``temp`` and ``line`` (run DS1); it does not rerun ``startup`` yet.
    * - 9.3
      - A state-check window centred on the ideal R1 drop voids working
        mismatch samples and passes a state a few mV high.
@@ -467,13 +465,14 @@ of 8.1 to 8.4 are our own.
      - At most 0.05 nA into PG, NA and NB at 125 C with the sense at
        -3 sigma, no lvt off switch, a long standard-threshold pull-down
        driven by a stage with gain and hysteresis.
-     - Partly built. The first branch in the schematic has standard-threshold
-       switches (MS1, MS3, MS12), a pull-down limited by a quarter-size tail
-       mirror, and an inverter that adds pull-up while it is on. Released, its
-       hold node sits at 12 to 19 mV, and it adds 13 to 20 nA to the supply
-       current. Not built yet: its current into PG at 125 C with the sense at
-       -3 sigma, the state check's reading of it, and the start-up over
-       mismatch.
+     - Partly covered. The pull-down MS1 and the kick MS3 are standard-threshold
+       NMOS driven by a comparator with hysteresis; the state check of every DC
+       deck reads the branch's current into PG through a copy of MS1 (at most
+       12.6 pA at 125 C, run S2; limit 0.05 nA), and the mismatch deck judges VR
+       over the last fifth of each run. A planted copy with an lvt PMOS
+       pull-down held at its gate's VDD reads 29.2 pA at fs_hot and passes, so it
+       is the listed miss ``startup-planted-3``. Not measured: the current with
+       the sense at -3 sigma.
    * - 10.1
      - Each row of a mirror was one diffusion with a dummy unit at each end,
        so a unit's distance to the diffusion ends depended on its column. In

@@ -1,5 +1,5 @@
 * nodesets from the last operating point, then a reset to apply them
-foreach net na nb e2 vr pg d1 tail ns x ng d8 nt sg sp sy sk sb sh
+foreach net na nb e2 vr pg d1 tail ns x ng d8 nt sg sp sy sk sb sh so sq sr
   let value = v(xdut.{$net})
   alterparam ns_{$net} = $&value
 end

@@ -9,11 +9,13 @@ Cload vref 0 1p
 .include tables.inc
 .include corner.inc
 
-* One operating point every 10 mV from 1.95 V down. Down to 1.4 V each
-* starts from nodesets interpolated between the table's supplies and is
-* checked against the nearest one; below, each starts from the point above
-* it. A .dc sweep of the supply with the kit's resistors needs gmin stepping
-* at most points and lands in other states at some of them.
+* One operating point every 10 mV from 1.95 V down. The first starts from
+* the table's nodesets at 1.95 V and every other from the point above it
+* (nodesets from tables at each point landed in another state at ss, 125 C,
+* 1.4 V with the start-up branch that senses R1's drop). Down to 1.4 V each
+* is checked against the table's nearest supply. A .dc sweep of the supply
+* with the kit's resistors needs gmin stepping at most points and lands in
+* other states at some of them.
 set src = ln
 set supplies = ( )
 set outs = ( )
@@ -41,7 +43,7 @@ while $point lt 116
   set nearest = $&found
   set supply_now = $&supply_now
   set rail = $supply_now
-  if $supply_now gt 1.4 - 1e-6
+  if $point eq 0
 .include nodesets.inc
   else
 .include follow.inc

@@ -3,7 +3,11 @@
 * 90 % of its final value until VREF stays within 1 % of vref_ref (t_ms,
 * clamped at zero; the run's length when it never does), and the time until
 * VR stays within 1 % of vr_ref (core_ms). Needs ramp, vref_ref, vr_ref and
-* last (the index of the last point).
+* last (the index of the last point), and stops the run when one is missing.
+if $?ramp eq 0 or $?vref_ref eq 0 or $?vr_ref eq 0
+  echo "Error: nanoref settle: ramp, vref_ref or vr_ref is not set"
+  quit 1
+end
 let vref_end = v(vref)[last]
 let err_pct = abs(vref_end / $vref_ref - 1) * 100
 let index = vector(length(time))

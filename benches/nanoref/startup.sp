@@ -29,21 +29,25 @@ foreach final $finals
   echo "startup reference at $final V: VREF $&v(vref) V, VR $&v(xdut.vr) V"
 end
 
-* Each ramp from 0 V, to each final supply, from every node at 0 V. A run
+* Each ramp from 0 V, to each final supply, from every node at 0 V (ngspice
+* counts the words of a list from 1). A run
 * lasts the ramp, the allowance for the core's own start-up and six of this
 * corner's filter time constants. The core's start-up (VR within 1 % of its
 * running value for good) must fit in the allowance, or the run stops with
-* an error.
+* an error. A run in which a node leaves the supply's range, which no state
+* of the circuit does, is a failure of the solver, and runs again once with
+* steps of at most 1 us; what that run ends in is judged.
 set core_allowance = 4e-3
-set step_limit = 100000
+set step_limit = 200000
 set err_fast = 0
 set err_slow = 0
 set t_fast = 0
 set t_slow = 0
 foreach ramp 1e-6 10e-3
-  set which = 0
+  set which = 1
   foreach final $finals
     set vref_ref = $vref_refs[$which]
+    echo "startup run to $final V against the reference VREF $vref_ref V"
     set vr_ref = $vr_refs[$which]
     alterparam su_ramp = $ramp
     alterparam su_final = $final
@@ -51,6 +55,17 @@ foreach ramp 1e-6 10e-3
     let stop = $ramp + $core_allowance + 6 * $filter_tau
     set stop = $&stop
     tran 10u $stop uic
+    let wild = 0
+    foreach net na nb e2 vr tail pg
+      let reach = vecmax(abs(v(xdut.{$net})))
+      if reach gt $final + 1
+        let wild = 1
+      end
+    end
+    if wild gt 0
+      echo "startup ramp $ramp s to $final V: a node left the supply's range in the run, which is run again with steps of at most 1 us"
+      tran 1u $stop 0 1u uic
+    end
     let steps = length(time)
     if steps gt $step_limit
       echo "Error: nanoref startup: the $ramp s ramp to $final V took $&steps steps, more than $step_limit"

@@ -34,42 +34,95 @@ and the benches' tables after the sizing dict changes.
 | `nt` | the tail mirror's gate (MB7, MNT) |
 | `sg` | the start-up branch's hold node, the gate of the pull-down MS1 |
 
-The start-up branch senses the drop across R1 and the bias current. Its
-hold node `sg` is high while the branch is on: MS1 then pulls PG down through
-MS2, a mirror of twice the clamp's tail, so PG is pulled only once the bias
-generator runs, and MS3 lifts the bias mirror's gate `d8` through RS, a
-10,000 um res_xhigh_po strip that limits the kick (with 1,400 um the core
-overshot into a state at 1.4 V, sf and ss at -40 C, where the comparator has
-no headroom and the branch stayed on). The comparator's tail MS4 is a source
-unit on `d8`, so it carries current only while the bias generator runs; its
-1:2 lvt PMOS pair (MS5 on E2, MS6 on NB) gives MS5 more than half of it only
-when the drop exceeds n phi_t ln 2, and the lvt NMOS mirror MS7, MS8 passes
-MS5's share to `sg` through MS9, a standard-threshold NMOS on the tail
-mirror's gate `nt`. Against it pull two slivers MS10 (1.2/20 um lvt PMOS,
-twelve in series, on `d8`), the sliver MS14 through the switch MS13 while the
-branch is on (the hysteresis, driven by the inverter MS11, MS12), and MS15,
-an lvt PMOS held at VSG = 0 whose leakage, with CS, keeps `sg` up while
-nothing runs. The PG pull-down MS1 and the kick MS3 are standard-threshold
-NMOS. The state check reads the branch's current into PG through a copy of
-MS1 in the benches (`probes.inc`) whose terminals follow `pg`, `sg` and `sp`;
-that copy draws its own mismatch sample, which moved the 40-sample
-`mismatch` figure from 0.69 % to 0.88 % (both runs of this change, same
-seeds). The branch does not yet turn on again when the bias current alone is
-lost: with the bias dead nothing but leakage pulls `sg` up (case 8.4, open).
+The start-up branch senses the drop across R1 and the bias current
+(`blocks/nanoref/netlist.tcl` types it; the comment there names each
+device). Its hold node `sg` is high while the branch is on. MS1 then pulls PG
+down through MS2, a mirror of twice the clamp's tail, so PG is pulled only
+once the bias generator runs. MS3 lifts the bias mirror's gate `d8` through
+RS, a 10,000 um res_xhigh_po strip that limits the kick: with 1,400 um the
+core overshot into a state where the comparator had no headroom at 1.4 V, sf
+and ss at -40 C, and the branch stayed on.
 
-The start-up bench (`benches/nanoref/startup.sp`, run S1: `signoff sim
-signoff/nanoref.toml startup --schematic`) finds the running state at 1.8 V
-and at 1.4 V, then ramps the supply from 0 V over 1 us and over 10 ms to each.
-Each run lasts the ramp, a 4 ms allowance for the core's own start-up (the
-core's VR is within 1 % by then in every run, 2.5 ms at worst, sf_cold, 1 us
-to 1.4 V) and six of the corner's filter time constants, which the bench takes
-from an `.ac` of a copy of RF, CF and the 1 pF load with the res_xhigh_po
-drift restored (4.47 ms at ff_hot to 9.65 ms at ss_cold). Every run at every
-corner starts: the worst settling error is 0.068 % after the 1 us ramps and
-0.178 % after the 10 ms ramps (both sf_hot), and VREF is within 1 % 22.1 ms
-after the 1 us ramp (sf_cold) and 30.5 ms after the 10 ms ramp (ss_hot),
-against the stretch rows' 1 ms. The runs over mismatch samples are not built
-yet.
+The comparator's tail MS4 is a source unit on `d8`, so it carries current
+only while the bias generator runs. Its 1:2 lvt PMOS pair, MS5 on E2 and MS6
+on NB, gives MS5 more than half of the tail only when the drop exceeds
+n phi_t ln 2. The lvt NMOS mirror MS7, MS8 passes MS5's share to `sg` through
+MS9, a standard-threshold NMOS on the tail mirror's gate `nt`.
+
+Four things pull against the comparator:
+- two slivers MS10 (1.2/20 um lvt PMOS, twelve in series, on `d8`);
+- the sliver MS14, through the switch MS13, while the branch is on. This is
+  the hysteresis, driven by the inverter MS11, MS12;
+- MS15, an lvt PMOS held at VSG = 0. Its leakage, with CS, keeps `sg` up
+  while nothing runs;
+- MS22 with the sliver MS23. While the bias generator runs and the core does
+  not, MS20, a quarter unit on PG, cannot hold `sd` up against MS21, and MS22
+  adds MS23 to the pull-up. With NA and NB near ground the comparator's pair
+  has no headroom, and without this pull-up the core started only through
+  leakage on the 10 ms ramp to 1.4 V at sf, 125 C.
+
+MS16 to MS19 release the branch when the core runs at more than about three
+times its current (MS16, a sliver on PG, against MS17 on `nt`). Before they
+were added, 5 of 12 mismatch samples at sf, -40 C latched with the core
+saturated and the branch on after the 1 us ramp to 1.4 V; with them, none of
+12 did (scratch runs). The PG pull-down MS1, the kick MS3 and the switches
+MS9, MS13, MS18, MS19 and MS22 are standard-threshold devices.
+
+Released, the branch draws 16 to 30 nA of supply current. That is the
+schematic's `idd` less the same schematic's with the branch deleted: 16 nA
+at ss_cold, 21 nA at tt, 26 nA at sf_hot and 30 nA at ff_hot. It moves VREF
+by at most 0.02 %. The state check of every DC deck reads the branch's
+current into PG through a copy of MS1 in the benches (`probes.inc`), whose
+terminals follow `pg`, `sg` and `sp`. Released at nominal mismatch, it reads
+5.2 to 12.6 pA at 125 C (run S2), about 1 pA of which is ngspice's gmin: it
+reads 1.0 pA at -40 C. The current with the sense at -3 sigma was not
+measured.
+
+The copy of MS1 draws its own mismatch sample, which moves the other
+devices' draws. The 40-sample `mismatch` figure read 0.69 % without the copy
+and 0.88 % with it on the same schematic, and 0.78 % on the final schematic
+(run S2). In a transient run the copy's terminal current reads hundreds of
+pA that its channel does not carry, so the mismatch start-up deck reads its
+channel current instead.
+
+The branch does not turn on again when the bias current alone is lost. With
+the bias dead, only MS15's leakage and CS pull `sg` up (case 8.4, open).
+
+The start-up bench is `benches/nanoref/startup.sp`. Run S2 ran it as
+`signoff sim signoff/nanoref.toml startup --schematic` at every corner.
+- It finds the running state at 1.8 V and at 1.4 V, then ramps the supply
+  from 0 V over 1 us and over 10 ms to each.
+- Each run lasts the ramp, plus 4 ms for the core's own start-up, plus six
+  of the corner's filter time constants. VR was within 1 % by 2.5 ms after
+  the ramp at worst.
+- The time constants come from an `.ac` of a copy of RF, CF and the 1 pF
+  load, with the res_xhigh_po drift restored: 4.47 ms at ff_hot to 9.65 ms
+  at ss_cold.
+- A run in which a node leaves the supply's range runs again once with
+  steps of at most 1 us.
+
+Every run at every corner starts.
+- The worst settling error is 0.051 % after the 1 us ramps and 0.205 %
+  after the 10 ms ramps, both at sf_hot.
+- VREF is within 1 % 22.9 ms after the 1 us ramp and 31.3 ms after the
+  10 ms ramp, both at ss_cold, against the stretch rows' 1 ms.
+
+On the 10 ms ramp at tt, ss_hot and sf_hot, ngspice needs about 27 Newton
+iterations per timepoint while the supply passes 0.13 to 0.29 V, where the
+bias generator's VFCM loop has no current. Those runs take 60 to 150 s each.
+
+The start-up deck over mismatch is `benches/nanoref/startup_mc.sp`, with the
+row `startup_mismatch` of `signoff/nanoref.toml`. It runs 30 samples at
+sf_cold, and `make startup_mc SAMPLES=100` runs more. Each sample:
+- finds its own running state at 1.8 V and 1.4 V;
+- ramps over 1 us and 10 ms to each;
+- 8 ms after the ramp, judges VR's minimum and maximum over the last fifth
+  of the run against its own operating point (within 1 %);
+- runs the state check on the run's last point.
+
+In run S2 all 30 samples were running after all four ramps. In two samples
+the 10 ms ramp to 1.4 V ran again with 1 us steps, after emitter and tail
+voltages of 10^7 V in the first try.
 
 ## DC benches and the state check
 
