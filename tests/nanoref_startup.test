@@ -144,4 +144,3 @@ listed_miss startup-planted-3 {a branch whose pull-down is an lvt PMOS switch dr
     return "the state check passes at the hot corners: [join $figures {, }]"
 }}]
 
-cleanupTests
