@@ -30,13 +30,11 @@ foreach final $finals
 end
 
 * Each ramp from 0 V, to each final supply, from every node at 0 V (ngspice
-* counts the words of a list from 1). A run
+* counts the words of a list from 1; ramp_run.inc runs each ramp). A run
 * lasts the ramp, the allowance for the core's own start-up and six of this
 * corner's filter time constants. The core's start-up (VR within 1 % of its
 * running value for good) must fit in the allowance, or the run stops with
-* an error. A run in which a node leaves the supply's range, which no state
-* of the circuit does, is a failure of the solver, and runs again once with
-* steps of at most 1 us; what that run ends in is judged.
+* an error.
 set core_allowance = 4e-3
 set step_limit = 200000
 set err_fast = 0
@@ -54,24 +52,7 @@ foreach ramp 1e-6 10e-3
     reset
     let stop = $ramp + $core_allowance + 6 * $filter_tau
     set stop = $&stop
-    tran 10u $stop uic
-    let wild = 0
-    foreach net na nb e2 vr tail pg
-      let reach = vecmax(abs(v(xdut.{$net})))
-      if reach gt $final + 1
-        let wild = 1
-      end
-    end
-    if wild gt 0
-      echo "startup ramp $ramp s to $final V: a node left the supply's range in the run, which is run again with steps of at most 1 us"
-      tran 1u $stop 0 1u uic
-    end
-    let steps = length(time)
-    if steps gt $step_limit
-      echo "Error: nanoref startup: the $ramp s ramp to $final V took $&steps steps, more than $step_limit"
-      quit 1
-    end
-    let last = steps - 1
+.include ramp_run.inc
 .include settle.inc
     echo "startup ramp $ramp s to $final V: run $stop s in $&steps steps, VREF ends $&vref_end V, error $&err_pct %, settled $&t_ms ms after 90 % of the supply, core $&core_ms ms"
     if core_ms gt ($ramp + $core_allowance) * 1e3

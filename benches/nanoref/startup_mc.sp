@@ -32,9 +32,7 @@ end
 * last fifth of the run (its minimum and maximum within 1 % of this sample's
 * own operating point), and in the running-state check (counted, not
 * stopping) on the run's last point (read_end.inc). A run that fails either
-* is a run not running. A run in which a node leaves the supply's range,
-* which no state of the circuit does, is a failure of the solver, and runs
-* again once with steps of at most 1 us; what that run ends in is judged.
+* is a run not running (ramp_run.inc runs each ramp).
 set after_ramp = 8e-3
 set step_limit = 200000
 set state_count
@@ -50,26 +48,7 @@ foreach ramp 1e-6 10e-3
     reset
     let stop = $ramp + $after_ramp
     set stop = $&stop
-    save all @m.xsu_copy.msky130_fd_pr__nfet_01v8[id]
-    tran 10u $stop uic
-    let wild = 0
-    foreach net na nb e2 vr tail pg
-      let reach = vecmax(abs(v(xdut.{$net})))
-      if reach gt $final + 1
-        let wild = 1
-      end
-    end
-    if wild gt 0
-      echo "startup_mc ramp $ramp s to $final V: a node left the supply's range in the run, which is run again with steps of at most 1 us"
-      save all @m.xsu_copy.msky130_fd_pr__nfet_01v8[id]
-      tran 1u $stop 0 1u uic
-    end
-    let steps = length(time)
-    if steps gt $step_limit
-      echo "Error: nanoref startup_mc: the $ramp s ramp to $final V took $&steps steps, more than $step_limit"
-      quit 1
-    end
-    let last = steps - 1
+.include ramp_run.inc
     let tail_part = (time ge 0.8 * $stop) * v(xdut.vr) + (time lt 0.8 * $stop) * $vr_ref
     let vr_high = vecmax(tail_part) / $vr_ref - 1
     let vr_low = vecmin(tail_part) / $vr_ref - 1
