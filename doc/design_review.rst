@@ -106,14 +106,16 @@ of 8.1 to 8.4 are our own.
        sizing dict. Every DC deck checks the drop across R1 and the Q1 current
        and stops with an error when either is wrong, and times are clamped at
        zero.
-     - Covered on the schematic. The ``startup`` bench (run S2) takes its
-       reference from a running-state ``.op`` at each final supply with the state
-       check, clamps times at zero, and meets ``settled_fast`` and
-       ``settled_slow`` at every corner. A planted copy without the start-up
-       branch ends the 1 us ramp with VREF far off and misses ``settled_fast``
-       (``startup-planted-1`` in ``tests/nanoref_startup.test``), and the same copy
-       started from the false state is stopped by the DC check
-       (``schematic-planted-2``).
+     - Partly covered on the schematic. The ``startup`` bench (run S2) takes
+       its reference from a running-state ``.op`` at each final supply with the
+       state check, clamps times at zero, and meets ``settled_fast`` and
+       ``settled_slow`` at every corner. Its runs start from the running
+       state's nodesets rather than 0 V, because under ``uic`` ngspice takes
+       ``.nodeset`` as the initial state, so no run yet shows a start from 0 V.
+       A planted copy without the start-up branch ends the 1 us ramp with VREF
+       far off and misses ``settled_fast`` (``startup-planted-1`` in
+       ``tests/nanoref_startup.test``), and the same copy started from the
+       false state is stopped by the DC check (``schematic-planted-2``).
    * - L1
      - Headroom and line failed at the slow PMOS corner. In these models the
        lvt PMOS is slowest at sf, not ss (VSG of MP4 0.82 V against 0.77 V),
@@ -142,10 +144,12 @@ of 8.1 to 8.4 are our own.
      - The start-up branch senses the drop across R1 or the current of a PNP
        branch, the line bench sweeps downward from 1.95 V, and every DC deck
        checks the state.
-     - Covered on the schematic. The branch senses R1's drop with an lvt PMOS
-       pair on E2 and NB, not NA; the ``line`` bench runs down from 1.95 V from
-       the point above, with the state check down to 1.4 V; the ``startup`` bench
-       starts every corner on both ramps to 1.8 V and 1.4 V (run S2).
+     - Partly covered on the schematic. The branch senses R1's drop with an lvt
+       PMOS pair on E2 and NB, not NA; the ``line`` bench runs down from 1.95 V
+       from the point above, with the state check down to 1.4 V; the
+       ``startup`` bench ends every corner running on both ramps to 1.8 V and
+       1.4 V (run S2), from the running state's nodesets rather than 0 V, as
+       under O5.
    * - L3
      - The start-up rows could not catch a core that never starts, for the
        reason given under O5. On the 10 ms ramp VREF has already settled when
@@ -155,7 +159,7 @@ of 8.1 to 8.4 are our own.
      - As for O5, with the time clamped at zero.
      - Covered on the schematic: ``t_fast_ms`` and ``t_slow_ms`` count from 90 %
        of the final supply, clamped at zero (``startup-settle-4``), against a
-       running-state reference (run S2: 22.9 and 31.3 ms at worst).
+       running-state reference.
    * - L4
      - The fault ``pnp_unit_open`` may not fail ``spec:tc``. One open Q2 unit
        shifts the slope by about 11.5 uV/K, roughly 100 ppm/C, and a centred
@@ -341,13 +345,15 @@ of 8.1 to 8.4 are our own.
      - Both supply ramps are run with mismatch samples, at least at
        sf, -40 C, each sample ends with the running-state check, and the bench
        fails if any sample is not running.
-     - Covered on the schematic. ``benches/nanoref/startup_mc.sp`` runs both
-       ramps to both supplies over 30 mismatch samples at sf_cold, each against
-       its own running state, judging VR's minimum and maximum over the last fifth
-       and the state check at the end; the row ``startup_mismatch`` allows no run
-       that is not running, and all 30 samples pass (run S2). Before the branch's
-       over-current release (MS16 to MS19), 5 of 12 samples latched at 1.4 V in
-       scratch runs. ``make startup_mc SAMPLES=N`` runs more.
+     - Partly covered on the schematic. ``benches/nanoref/startup_mc.sp`` runs
+       both ramps to both supplies over 30 mismatch samples at sf_cold, each
+       against its own running state, judging VR's minimum and maximum over the
+       last fifth and the state check at the end; the row ``startup_mismatch``
+       allows no run that is not running, and all 30 samples pass (run S2).
+       Before the branch's over-current release (MS16 to MS19), 5 of 12 samples
+       latched at 1.4 V in scratch runs. ``make startup_mc SAMPLES=N`` runs
+       more. Each run starts from the line table's running-state nodesets
+       rather than 0 V, as under O5.
    * - 8.2
      - Start-up is never tried at 1.4 V, the bottom of the specified supply
        range of 1.4 to 1.95 V. Both ramps end at 1.8 V and the line sweep
@@ -360,9 +366,10 @@ of 8.1 to 8.4 are our own.
      - Both ramps are also run to a final supply of 1.4 V at every
        corner with the same settling limit, and times start at 90 % of the
        final supply.
-     - Covered on the schematic: both ramps run to 1.4 V as well as 1.8 V at
-       every corner and in the mismatch deck, and times count from 90 % of the
-       final supply (run S2).
+     - Partly covered on the schematic: both ramps run to 1.4 V as well as
+       1.8 V at every corner and in the mismatch deck, and times count from
+       90 % of the final supply (run S2). The runs start from the running
+       state's nodesets rather than 0 V, as under O5.
    * - 8.3
      - No primitive can draw the self-cascode current sources (MPA, MPB, MPC,
        MP1 and MP2) as one common-centroid group. ``scm`` draws a single pair
@@ -438,7 +445,7 @@ of 8.1 to 8.4 are our own.
      - Covered on the schematic for start-up: each ``startup`` run lasts six of
        its corner's filter time constants, taken from an ``.ac`` of a copy of RF,
        CF and the load with the drift restored (4.47 to 9.65 ms, run S2), and
-       settles to 0.205 % at worst. The drift study (``make drift``) reruns
+       ends within the settled rows' 1 %. The drift study (``make drift``) reruns
        ``temp`` and ``line`` (run DS1); it does not rerun ``startup`` yet.
    * - 9.3
      - A state-check window centred on the ideal R1 drop voids working

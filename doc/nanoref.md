@@ -12,14 +12,19 @@ the limits are `signoff/nanoref.limits.toml`.
 
 ## Schematic
 
-The subcircuit is `nanoref VDD VREF VSS`. Every device is a kit device or one
-of two subcircuits of kit devices: `nanoref_unit`, the sources' unit (six
-pfet_01v8_lvt fingers of 4.8/20 um in series), and `nanoref_fraction`, the
-same stack at 1.2 um width for the start-up branch. Parallel devices are
-repeated instances, never `m=`. The topology without its resistors comes
-from `sizing::core_lines`, which also types the sizing's own model of the
-core, so the two cannot drift apart. `make netlist` retypes the schematic
-and the benches' tables after the sizing dict changes.
+The subcircuit is `nanoref VDD VREF VSS`. VREF is taken from CF through RF
+(288 MOhm at tt), so it drives gate loads only. The benches load it with
+1 pF, and every figure here holds for that load. A DC load of 1 nA would
+move VREF by about 0.29 V.
+
+Every device is a kit device or one of two subcircuits of kit devices:
+`nanoref_unit`, the sources' unit (six pfet_01v8_lvt fingers of 4.8/20 um in
+series), and `nanoref_fraction`, the same stack at 1.2 um width for the
+start-up branch. Parallel devices are repeated instances, never `m=`. The
+topology without its resistors comes from `sizing::core_lines`, which also
+types the sizing's own model of the core, so the two cannot drift apart.
+`make netlist` retypes the schematic and the benches' tables after the sizing
+dict changes.
 
 | Net | Role |
 |-----|------|
@@ -101,11 +106,21 @@ The start-up bench is `benches/nanoref/startup.sp`. Run S2 ran it as
 - A run in which a node leaves the supply's range runs again once with
   steps of at most 1 us.
 
-Every run at every corner starts.
-- The worst settling error is 0.051 % after the 1 us ramps and 0.205 %
-  after the 10 ms ramps, both at sf_hot.
-- VREF is within 1 % 22.9 ms after the 1 us ramp and 31.3 ms after the
-  10 ms ramp, both at ss_cold, against the stretch rows' 1 ms.
+Every run at every corner ends in the running state. VREF settles through
+the filter alone, so it is within 1 % only about 4.6 of the corner's filter
+time constants after the core has started. Every run ends within the settled
+rows' 1 %.
+
+The runs do not start from 0 V, although the comments in `startup.sp` and
+`ramp_run.inc` say they do. Under `uic` ngspice takes each node's
+`.nodeset` as its initial voltage, and the nodesets still hold the line
+table's running state at 1.4 V, which `running.inc` set for the last
+reference. Every run of both decks therefore begins with CF charged and the
+core's nodes near their running values while the supply starts at 0 V. The
+times that signoff prints for the stretch rows (`t_fast_ms`, `t_slow_ms`)
+come from such a start and are shorter than a start from 0 V gives, and no
+run yet shows the core starting from 0 V at every corner and in every
+mismatch sample.
 
 On the 10 ms ramp at tt, ss_hot and sf_hot, ngspice needs about 27 Newton
 iterations per timepoint while the supply passes 0.13 to 0.29 V, where the
@@ -280,8 +295,7 @@ the schematic's RF and CF with the drift restored into the 1 pF load
 capacitance. No RF bypass is drawn, so VREF settles to 1 % no sooner than
 4.6 filter time constants after the core has started: 19 ms even at ff,
 125 C, the fastest filter with the drift restored (4.16 ms by hand), against
-the stretch rows' 1 ms.
-Those rows stay unmet and are measured when the start-up bench exists.
+the stretch rows' 1 ms, which stay unmet.
 
 ### The fault filter_cap_deleted, predicted
 
