@@ -442,11 +442,13 @@ of 8.1 to 8.4 are our own.
        with the drift restored, RF CF is at least 3.2 ms at the fast, hot
        corner with the drift, and the analysis takes VEB's slope along the
        branch current's real temperature dependence.
-     - Covered on the schematic for start-up: each ``startup`` run lasts six of
-       its corner's filter time constants, taken from an ``.ac`` of a copy of RF,
-       CF and the load with the drift restored (4.47 to 9.65 ms, run S2), and
-       ends within the settled rows' 1 %. The drift study (``make drift``) reruns
-       ``temp`` and ``line`` (run DS1); it does not rerun ``startup`` yet.
+     - Partly covered on the schematic for start-up: each ``startup`` run lasts
+       six of its corner's filter time constants, taken from an ``.ac`` of a
+       copy of RF, CF and the load with the drift restored (4.47 to 9.65 ms,
+       run S2), and ends within the settled rows' 1 %, but from the running
+       state's nodesets rather than 0 V, as under O5. The drift study (``make
+       drift``) reruns ``temp`` and ``line`` (run DS1); it does not rerun
+       ``startup`` yet.
    * - 9.3
      - A state-check window centred on the ideal R1 drop voids working
        mismatch samples and passes a state a few mV high.
